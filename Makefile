@@ -2,19 +2,24 @@ XSCHEM ?= xschem
 NGSPICE ?= ngspice
 PYTHON ?= python3
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 BUILD := build
 
 cells := vga_chain vga_bias vga_dcoc vga_outbuf
 netlists := $(cells:%=$(BUILD)/xschem/%.spice)
 cosim := $(BUILD)/cosim/storvga_seq_cosim.so
+python := $(BUILD)/python.stamp
+crossed_benches := ac_gain op_offset stb startup outbuf_block
 
-.PHONY: all netlists cosim sim test plots clean
+.PHONY: all netlists cosim python sim test crossed wake-min plots clean
 
 all: netlists cosim
 
 netlists: $(netlists)
 
 cosim: $(cosim)
+
+python: $(python)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -29,16 +34,34 @@ $(cosim): rtl/storvga_seq_cosim.v rtl/storvga_seq.sv
 		$(CURDIR)/rtl/storvga_seq_cosim.v $(CURDIR)/rtl/storvga_seq.sv > vlnggen.log 2>&1
 	@test -s $@ || { tail -n 30 $(@D)/vlnggen.log; exit 1; }
 
-sim: all
-	$(SIGNOFF) sim signoff/storvga.toml wake --corner tt_027C_1v80
+$(python): requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
-test: all
+# the macro waking at tt on nominal devices; only a failed simulation stops it
+sim: all python
+	$(SIGNOFF) sim benches/main.toml wake --corner tt_027C_1v80 --out $(BUILD)/sim
+	$(PYTHON) doc/plots.py wake $(BUILD)/sim/spec $(BUILD)/sim
+	@echo "wake waveform: $(BUILD)/sim/wake.png"
+
+test: all python
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:"; cat signoff/pending
 	$(SIGNOFF) run signoff/storvga.toml
 
-plots:
-	$(PYTHON) doc/plots.py
+# records for the datasheet; a missed limit is recorded, a run that gives no figure stops the target
+crossed: all python
+	-$(SIGNOFF) sim benches/crossed.toml $(crossed_benches) -j $(JOBS) --out $(BUILD)/crossed
+	$(PYTHON) doc/tables.py crossed $(BUILD)/crossed/spec benches/crossed.toml doc/tables/crossed.rst
+
+wake-min: all python
+	-$(SIGNOFF) sim signoff/storvga.toml wake --at control=1 -j $(JOBS) --out $(BUILD)/wake_min
+	$(PYTHON) doc/tables.py wake-min $(BUILD)/wake_min/spec signoff/storvga.limits.toml \
+		doc/tables/wake_min.rst --params _control_1
+
+plots: python
+	$(PYTHON) doc/plots.py all $(BUILD)/signoff/storvga/spec doc/figures
 
 clean:
 	rm -rf $(BUILD)

@@ -1,21 +1,29 @@
 module storvga_seq #(
-  parameter int FAST_END = 22,
-  parameter int MUTE_END = 23,
-  parameter int READY_AT = 24
+  parameter int GROUPS   = 4,
+  parameter int MUTE_END = 8,
+  // gated clock cycle at which each fast group drops out, group 1 first
+  parameter int GEAR_END [GROUPS] = '{16, 18, 21, 25},
+  parameter int READY_AT = 27
 ) (
-  input  logic clk,
-  input  logic rst_n,
-  input  logic en,
-  output logic bias_en,
-  output logic fast,
-  output logic mute,
-  output logic ready
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              en,
+  output logic              bias_en,
+  output logic [GROUPS-1:0] fast,
+  output logic              mute,
+  output logic              ready
 );
 
   localparam int WIDTH = $clog2(READY_AT + 2);
 
-  if (FAST_END < 1 || MUTE_END <= FAST_END || READY_AT <= MUTE_END) begin : g_order
-    $error("storvga_seq needs 0 < FAST_END < MUTE_END < READY_AT");
+  // table order
+  if (MUTE_END < 1 || GEAR_END[0] <= MUTE_END || READY_AT <= GEAR_END[GROUPS-1]) begin : g_order
+    $error("storvga_seq needs 0 < MUTE_END < GEAR_END[0] and GEAR_END[GROUPS-1] < READY_AT");
+  end
+  for (genvar group = 1; group < GROUPS; group++) begin : g_gears
+    if (GEAR_END[group] <= GEAR_END[group-1]) begin : g_rising
+      $error("storvga_seq needs GEAR_END in rising order");
+    end
   end
 
   // every flop clears at once when either input falls
@@ -34,26 +42,33 @@ module storvga_seq #(
   assign armed = sync[1];
 
   // wake counter, cycle 0 is the first edge with armed high
-  logic [WIDTH-1:0] cycle;
-  logic [WIDTH-1:0] next_cycle;
+  logic [WIDTH-1:0]  cycle;
+  logic [WIDTH-1:0]  next_cycle;
+  logic [GROUPS-1:0] next_fast;
 
   assign next_cycle = cycle + 1'b1;
+
+  always_comb begin
+    for (int group = 0; group < GROUPS; group++) begin
+      next_fast[group] = next_cycle < WIDTH'(GEAR_END[group]);
+    end
+  end
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
       cycle   <= '0;
       bias_en <= 1'b0;
-      fast    <= 1'b0;
+      fast    <= '0;
       mute    <= 1'b0;
       ready   <= 1'b0;
     end else if (bias_en) begin
       if (!ready) cycle <= next_cycle;
-      fast  <= next_cycle < WIDTH'(FAST_END);
+      fast  <= next_fast;
       mute  <= next_cycle < WIDTH'(MUTE_END);
       ready <= next_cycle >= WIDTH'(READY_AT);
     end else if (armed) begin
       bias_en <= 1'b1;
-      fast    <= 1'b1;
+      fast    <= '1;
       mute    <= 1'b1;
     end
   end

@@ -129,3 +129,15 @@ def compression_point(input_amplitudes, output_amplitudes, drop_db=1.0):
     share = (drop_db - loss[index - 1]) / (loss[index] - loss[index - 1])
     log_out = np.log(outputs[index - 1]) + share * (np.log(outputs[index]) - np.log(outputs[index - 1]))
     return float(np.exp(log_out))
+
+
+def worst_against(values, low=-math.inf, high=math.inf):
+    """The value farthest beyond, or nearest to, the limits; the largest magnitude where there are none."""
+    values = _finite("values", values)
+    if math.isinf(low) and math.isinf(high):
+        return float(values[np.argmax(np.abs(values))])
+    if math.isinf(low):
+        return float(np.max(values))
+    if math.isinf(high):
+        return float(np.min(values))
+    return float(values[np.argmax(np.maximum(low - values, values - high))])

@@ -48,3 +48,32 @@ def columns(path, count):
     if data.shape[0] == 0 or data.shape[1] != count:
         raise MeasureError(f"{path} has {data.shape[1] if data.size else 0} columns, not {count}")
     return [data[:, index] for index in range(count)]
+
+
+def figures(folder):
+    """Every 'name = number' line of a run's log and post log; a name printed twice must agree."""
+    found = {}
+    read = 0
+    for name in ("run.log", "post.log"):
+        path = os.path.join(folder, name)
+        if not os.path.exists(path):
+            continue
+        read += 1
+        with open(path) as handle:
+            for line in handle:
+                parts = line.split("=")
+                if len(parts) != 2:
+                    continue
+                key, text = parts[0].strip(), parts[1].strip()
+                if not key.isidentifier():
+                    continue
+                try:
+                    value = float(text)
+                except ValueError:
+                    continue
+                if key in found and found[key] != value:
+                    raise MeasureError(f"{key} printed as {found[key]} and {value} in {folder}")
+                found[key] = value
+    if read == 0:
+        raise MeasureError(f"no run.log or post.log in {folder}")
+    return found

@@ -12,6 +12,7 @@ from storvga.measure import (
     smallest_fall,
     tone_amplitude,
     window_mean,
+    worst_against,
 )
 
 
@@ -124,3 +125,21 @@ def test_compression_point_rejects_unordered_or_uncompressed_sweeps():
         compression_point([2e-3, 1e-3], [0.2, 0.1])
     with pytest.raises(MeasureError):
         compression_point([1e-3, 2e-3], [0.1, 0.2])
+
+
+def test_worst_against_limits_in_both_orders():
+    assert worst_against([41.0, 38.0], low=36) == 38.0
+    assert worst_against([38.0, 41.0], low=36) == 38.0
+    assert worst_against([3.0, -9.0], high=6) == 3.0
+    assert worst_against([-9.0, 3.0], high=6) == 3.0
+    assert worst_against([1.2, 1.85], low=1.3, high=1.9) == 1.2
+    assert worst_against([1.85, 1.2], low=1.3, high=1.9) == 1.2
+    assert worst_against([-4.0, 2.0]) == -4.0
+    assert worst_against([2.0, -4.0]) == -4.0
+
+
+def test_worst_against_rejects_empty_or_garbled_values():
+    with pytest.raises(MeasureError):
+        worst_against([])
+    with pytest.raises(MeasureError):
+        worst_against([1.0, float("nan")], high=2)

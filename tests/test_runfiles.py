@@ -33,3 +33,18 @@ def test_columns_checks_the_count(tmp_path):
     assert list(value) == [1, 2]
     with pytest.raises(MeasureError):
         runfiles.columns(str(path), 2)
+
+
+def test_figures_reads_both_logs(tmp_path):
+    (tmp_path / "run.log").write_text("gain_db = 41.5\nfast1_held = 1.79 at= 2e-6\nnote: x = y\n")
+    (tmp_path / "post.log").write_text("fall_min_db = -0.02\n")
+    assert runfiles.figures(str(tmp_path)) == {"gain_db": 41.5, "fall_min_db": -0.02}
+
+
+def test_figures_fail_on_missing_logs_or_disagreement(tmp_path):
+    with pytest.raises(MeasureError):
+        runfiles.figures(str(tmp_path))
+    (tmp_path / "run.log").write_text("gain_db = 41.5\n")
+    (tmp_path / "post.log").write_text("gain_db = 14.5\n")
+    with pytest.raises(MeasureError):
+        runfiles.figures(str(tmp_path))

@@ -10,7 +10,7 @@ C {ipin.sym} -200 20 0 0 {name=p2 lab=inn}
 C {ipin.sym} -200 40 0 0 {name=p3 lab=mute}
 C {iopin.sym} -200 60 0 0 {name=p4 lab=corrp}
 C {iopin.sym} -200 80 0 0 {name=p5 lab=corrn}
-C {ipin.sym} -200 100 0 0 {name=p6 lab=vctrl}
+C {ipin.sym} -200 100 0 0 {name=p6 lab=vtri}
 C {opin.sym} -200 120 0 0 {name=p7 lab=chp}
 C {opin.sym} -200 140 0 0 {name=p8 lab=chn}
 C {ipin.sym} -200 160 0 0 {name=p9 lab=vbn_gm}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 1880 -40 2 0 {name=lX1_outp sig_type=std_logic lab=s1p}
 C {lab_pin.sym} 1880 -20 2 0 {name=lX1_outn sig_type=std_logic lab=s1n}
 C {lab_pin.sym} 1880 20 2 0 {name=lX1_gp sig_type=std_logic lab=corrp}
 C {lab_pin.sym} 1880 40 2 0 {name=lX1_gn sig_type=std_logic lab=corrn}
-C {lab_pin.sym} 1680 20 0 0 {name=lX1_vctrl sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1680 20 0 0 {name=lX1_vctrl sig_type=std_logic lab=vtri}
 C {lab_pin.sym} 1680 40 0 0 {name=lX1_vbn sig_type=std_logic lab=vbn_gm}
 C {lab_pin.sym} 1680 60 0 0 {name=lX1_vbp sig_type=std_logic lab=vbp_gm}
 C {lab_pin.sym} 1720 100 0 0 {name=lX1_vcp sig_type=std_logic lab=vcp}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 2720 -40 2 0 {name=lX2_outp sig_type=std_logic lab=s2p}
 C {lab_pin.sym} 2720 -20 2 0 {name=lX2_outn sig_type=std_logic lab=s2n}
 C {lab_pin.sym} 2720 20 2 0 {name=lX2_gp sig_type=std_logic lab=g2p}
 C {lab_pin.sym} 2720 40 2 0 {name=lX2_gn sig_type=std_logic lab=g2n}
-C {lab_pin.sym} 2520 20 0 0 {name=lX2_vctrl sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 2520 20 0 0 {name=lX2_vctrl sig_type=std_logic lab=vtri}
 C {lab_pin.sym} 2520 40 0 0 {name=lX2_vbn sig_type=std_logic lab=vbn_gm}
 C {lab_pin.sym} 2520 60 0 0 {name=lX2_vbp sig_type=std_logic lab=vbp_gm}
 C {lab_pin.sym} 2560 100 0 0 {name=lX2_vcp sig_type=std_logic lab=vcp}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 3560 -40 2 0 {name=lX3_outp sig_type=std_logic lab=s3p}
 C {lab_pin.sym} 3560 -20 2 0 {name=lX3_outn sig_type=std_logic lab=s3n}
 C {lab_pin.sym} 3560 20 2 0 {name=lX3_gp sig_type=std_logic lab=g3p}
 C {lab_pin.sym} 3560 40 2 0 {name=lX3_gn sig_type=std_logic lab=g3n}
-C {lab_pin.sym} 3360 20 0 0 {name=lX3_vctrl sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 3360 20 0 0 {name=lX3_vctrl sig_type=std_logic lab=vtri}
 C {lab_pin.sym} 3360 40 0 0 {name=lX3_vbn sig_type=std_logic lab=vbn_gm}
 C {lab_pin.sym} 3360 60 0 0 {name=lX3_vbp sig_type=std_logic lab=vbp_gm}
 C {lab_pin.sym} 3400 100 0 0 {name=lX3_vcp sig_type=std_logic lab=vcp}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 4400 -40 2 0 {name=lX4_outp sig_type=std_logic lab=chp}
 C {lab_pin.sym} 4400 -20 2 0 {name=lX4_outn sig_type=std_logic lab=chn}
 C {lab_pin.sym} 4400 20 2 0 {name=lX4_gp sig_type=std_logic lab=g4p}
 C {lab_pin.sym} 4400 40 2 0 {name=lX4_gn sig_type=std_logic lab=g4n}
-C {lab_pin.sym} 4200 20 0 0 {name=lX4_vctrl sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 4200 20 0 0 {name=lX4_vctrl sig_type=std_logic lab=vtri}
 C {lab_pin.sym} 4200 40 0 0 {name=lX4_vbn sig_type=std_logic lab=vbn_gm}
 C {lab_pin.sym} 4200 60 0 0 {name=lX4_vbp sig_type=std_logic lab=vbp_gm}
 C {lab_pin.sym} 4240 100 0 0 {name=lX4_vcp sig_type=std_logic lab=vcp}
@@ -173,47 +173,3 @@ C {lab_pin.sym} 4260 100 0 0 {name=lX4_vbr sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 4300 -100 0 0 {name=lX4_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4300 100 0 0 {name=lX4_vss sig_type=std_logic lab=vss}
 T {stage 4, as stage 3, drives the output stage} 4220 110 0 0 0.2 0.2 {}
-C {capa.sym} 5040 0 0 0 {name=C1 m=1 value=10f}
-C {lab_pin.sym} 5040 -30 0 0 {name=lW1_p sig_type=std_logic lab=s1p}
-C {lab_pin.sym} 5040 30 0 0 {name=lW1_m sig_type=std_logic lab=vss}
-T {wire estimate} 5060 10 0 0 0.2 0.2 {}
-C {capa.sym} 5460 0 0 0 {name=C2 m=1 value=10f}
-C {lab_pin.sym} 5460 -30 0 0 {name=lW2_p sig_type=std_logic lab=s1n}
-C {lab_pin.sym} 5460 30 0 0 {name=lW2_m sig_type=std_logic lab=vss}
-T {wire estimate} 5480 10 0 0 0.2 0.2 {}
-C {capa.sym} 5880 0 0 0 {name=C3 m=1 value=10f}
-C {lab_pin.sym} 5880 -30 0 0 {name=lW3_p sig_type=std_logic lab=s2p}
-C {lab_pin.sym} 5880 30 0 0 {name=lW3_m sig_type=std_logic lab=vss}
-T {wire estimate} 5900 10 0 0 0.2 0.2 {}
-C {capa.sym} 6300 0 0 0 {name=C4 m=1 value=10f}
-C {lab_pin.sym} 6300 -30 0 0 {name=lW4_p sig_type=std_logic lab=s2n}
-C {lab_pin.sym} 6300 30 0 0 {name=lW4_m sig_type=std_logic lab=vss}
-T {wire estimate} 6320 10 0 0 0.2 0.2 {}
-C {capa.sym} 6720 0 0 0 {name=C5 m=1 value=10f}
-C {lab_pin.sym} 6720 -30 0 0 {name=lW5_p sig_type=std_logic lab=s3p}
-C {lab_pin.sym} 6720 30 0 0 {name=lW5_m sig_type=std_logic lab=vss}
-T {wire estimate} 6740 10 0 0 0.2 0.2 {}
-C {capa.sym} 7140 0 0 0 {name=C6 m=1 value=10f}
-C {lab_pin.sym} 7140 -30 0 0 {name=lW6_p sig_type=std_logic lab=s3n}
-C {lab_pin.sym} 7140 30 0 0 {name=lW6_m sig_type=std_logic lab=vss}
-T {wire estimate} 7160 10 0 0 0.2 0.2 {}
-C {capa.sym} 7560 0 0 0 {name=C7 m=1 value=20f}
-C {lab_pin.sym} 7560 -30 0 0 {name=lW7_p sig_type=std_logic lab=chp}
-C {lab_pin.sym} 7560 30 0 0 {name=lW7_m sig_type=std_logic lab=vss}
-T {wire estimate to the output stage} 7580 10 0 0 0.2 0.2 {}
-C {capa.sym} 7980 0 0 0 {name=C8 m=1 value=20f}
-C {lab_pin.sym} 7980 -30 0 0 {name=lW8_p sig_type=std_logic lab=chn}
-C {lab_pin.sym} 7980 30 0 0 {name=lW8_m sig_type=std_logic lab=vss}
-T {wire estimate to the output stage} 8000 10 0 0 0.2 0.2 {}
-C {capa.sym} 8400 0 0 0 {name=C9 m=1 value=30f}
-C {lab_pin.sym} 8400 -30 0 0 {name=lW9_p sig_type=std_logic lab=corrp}
-C {lab_pin.sym} 8400 30 0 0 {name=lW9_m sig_type=std_logic lab=vss}
-T {wire estimate from the offset loop} 8420 10 0 0 0.2 0.2 {}
-C {capa.sym} 8820 0 0 0 {name=C10 m=1 value=30f}
-C {lab_pin.sym} 8820 -30 0 0 {name=lW10_p sig_type=std_logic lab=corrn}
-C {lab_pin.sym} 8820 30 0 0 {name=lW10_m sig_type=std_logic lab=vss}
-T {wire estimate from the offset loop} 8840 10 0 0 0.2 0.2 {}
-C {capa.sym} 9240 0 0 0 {name=C11 m=1 value=50f}
-C {lab_pin.sym} 9240 -30 0 0 {name=lW11_p sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 9240 30 0 0 {name=lW11_m sig_type=std_logic lab=vss}
-T {wire estimate, four stages} 9260 10 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ cells := vga_chain vga_bias vga_dcoc vga_outbuf
 netlists := $(cells:%=$(BUILD)/xschem/%.spice)
 cosim := $(BUILD)/cosim/storvga_seq_cosim.so
 
-.PHONY: all netlists cosim sim test plots clean
+.PHONY: all netlists cosim sim test plots layout layout-plot clean
 
 all: netlists cosim
 
@@ -39,6 +39,19 @@ test: all
 
 plots:
 	$(PYTHON) doc/plots.py
+
+layout: $(BUILD)/layout/vga_chain.gds
+
+# the script writes the generated device cells beside the layout
+$(BUILD)/layout/vga_chain.gds: layout/vga_chain.tcl
+	@rm -rf $(@D)
+	@mkdir -p $(BUILD)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/vga_chain.tcl < /dev/null > $(BUILD)/layout.log 2>&1
+	@test -s $@ || { tail -n 30 $(BUILD)/layout.log; exit 1; }
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/layout_plot.py $(BUILD)/layout/vga_chain.gds doc/figures/chain_layout.png
 
 clean:
 	rm -rf $(BUILD)

@@ -30,7 +30,7 @@ set pitch 0.52
 array set track {
     axis,fp 0.78 axis,tail 0.26 axis,vss -0.26 axis,fn -0.78
     nfet,d 0.26 nfet,g -0.26 nfet,vss -0.78
-    pfet,vdd -1.30 pfet,f -0.78 pfet,g -0.26 pfet,d 0.26 pfet,out 0.78 pfet,vss 1.30
+    pfet,vdd -1.75 pfet,f -1.05 pfet,g -0.35 pfet,d 0.35 pfet,out 1.05 pfet,vss 1.75
     loop,vdd 0.78 loop,share 0.26 loop,sense -0.26 loop,sink -0.78
 }
 
@@ -261,8 +261,9 @@ proc tie {name net y} {
     }
 }
 
-# gate bar over the contacts, then up or down on metal 3 to a track
-proc gate {name net y} {
+# gate bar over the contacts, then up or down on metal 3 to a track;
+# the via sits mid-bar, or over the first finger where a line passes
+proc gate {name net y {end 0}} {
     global dev
     set xs {}
     foreach {point width} $dev($name,pads) {
@@ -272,6 +273,7 @@ proc gate {name net y} {
     set xs [lsort -real $xs]
     rect metal1 [lindex $xs 0] [expr {$py - 0.115}] [lindex $xs end] [expr {$py + 0.115}]
     set x [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+    if {$end} {set x [lindex $dev($name,pads) 0 0]}
     via1 $x $py
     via2 $x $py
     via2 $x $y
@@ -372,7 +374,7 @@ proc half {i k nsink x0 s side} {
     gate x${i}_fsrc$side vbr [expr {$s * $y_vbr}]
 
     # vdd down from the rail between the wells
-    foreach role {fold lsrc fsrc} {
+    foreach role {lsrc fsrc} {
         set x [expr {[lindex $dev(x${i}_${role}$side,ring) 2] + 1.0}]
         via2 $x $tp(vdd)
         use $vdd $tp(vdd) $x
@@ -412,11 +414,12 @@ proc half {i k nsink x0 s side} {
     }
     sd x${i}_tri$side $d $tn(d) $g $tn(g)
     tie x${i}_tri$side $g $tn(g)
-    gate x${i}_tri$side vtri [expr {$s * $y_vtri}]
+    gate x${i}_tri$side vtri [expr {$s * $y_vtri}] 1
     pocket x${i}_tri$side $s $vdd $tp(vdd)
 
-    # channel: fold node, load gate and load drain from row to row
-    drop $f [expr {$x0 + 1.3}] [expr {$s * 0.78}] $tp(f)
+    # fold node straight down to the pair between fold source and cascode;
+    # load gate and load drain through the channel
+    drop $f [expr {[lindex $dev(x${i}_fold$side,ring) 2] + 1.5}] [expr {$s * 0.78}] $tp(f)
     drop $g [expr {$x0 + 2.1}] $tn(g) $tp(g)
     drop $d [expr {$x0 + 2.9}] $tn(d) $tp(d)
     return $right
@@ -430,15 +433,15 @@ proc stage {i k nsink x0} {
     set x_right [half $i $k $nsink $x0 1 p]
     set x_right [expr {max($x_right, [half $i $k $nsink $x0 -1 n])}]
 
-    # axis row: tail, then the pair as dummy A B B A dummy
+    # axis row: the pair as dummy A B B A dummy, then the tail
     set x [expr {$x0 + 5.0}]
+    foreach {role nf side} {dl 1 1 a1 4 1 b1 4 -1 b2 4 -1 a2 4 1 dr 1 1} {
+        set x [expr {[mos x${i}_$role $nmos_lvt [expr {5 * $k}] 0.15 $nf $x 0 $side] + 0.7}]
+    }
     set x [expr {[mos x${i}_tail $nmos [expr {10 * $k}] 1 4 $x 0 1] + 0.7}]
     sd x${i}_tail tail$i $track(axis,tail) $vss $track(axis,vss)
     tie x${i}_tail $vss $track(axis,vss)
     gate x${i}_tail vbn $y_vbn
-    foreach {role nf side} {dl 1 1 a1 4 1 b1 4 -1 b2 4 -1 a2 4 1 dr 1 1} {
-        set x [expr {[mos x${i}_$role $nmos_lvt [expr {5 * $k}] 0.15 $nf $x 0 $side] + 0.7}]
-    }
     foreach role {dl dr} {
         sd x${i}_$role $vss $track(axis,vss) $vss $track(axis,vss)
         tie x${i}_$role $vss $track(axis,vss)

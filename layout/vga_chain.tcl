@@ -1,10 +1,8 @@
 # gain chain: kit devices placed and wired on fixed tracks
 # run from the project root by make layout; writes build/layout/vga_chain.gds
 
-# triode of the gain element, per finger at k = 1
-set triode_w 2.6
-set triode_l 0.5
-set triode_fingers 1
+# triode of the gain element: width per finger at k = 1, length, fingers
+lassign {2.6 0.5 1} triode_w triode_l triode_fingers
 
 set stage_k {1 0.7 0.5 0.5}
 set stage_nsink {12 10 10 10}

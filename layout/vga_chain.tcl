@@ -297,12 +297,17 @@ proc resistor {name w l x y rotate} {
     return [lsort -real -index 1 [lsort -real -index 0 $ends]]
 }
 
-# resistor end up or down to a track on metal 3
+# resistor end up or down to a track, on metal 2 when the track is close
 proc end_to {point net y {dx 0}} {
     lassign $point x py
     set x [expr {$x + $dx}]
     via1 $x $py
-    drop $net $x $py $y
+    if {abs($py - $y) < 1.0} {
+        rect metal2 [expr {$x - 0.13}] $py [expr {$x + 0.13}] $y
+        use $net $y $x
+    } else {
+        drop $net $x $py $y
+    }
 }
 
 proc label_port {net layer x y} {
@@ -380,27 +385,15 @@ proc half {i k nsink x0 s side} {
         via3 $x [expr {$s * $y_vdd}]
     }
 
-    # nmos row: sink, load halves round the triode pocket, gain resistor
+    # nmos row: sink, then the load halves round the triode pocket
     set x [expr {$x0 + 5.0}]
     set x [expr {[mos x${i}_sink$side $nmos [expr {$nsink * $k}] 1 2 $x $n $s] + 0.7}]
     set wl [expr {12.5 * $k}]
     set x [expr {[mos x${i}_loada$side $nmos_lvt $wl 0.25 2 $x $n $s] + 3.1}]
     set x [expr {[mos x${i}_tri$side $nmos [expr {$triode_w * $k}] $triode_l $triode_fingers \
         $x $n $s] + 3.1}]
-    set x [expr {[mos x${i}_loadb$side $nmos_lvt $wl 0.25 2 $x $n $s] + 1.0}]
-    set ends [resistor x${i}_r$side 1.41 [format %.2f [expr {$rlen / $k}]] 0 0 1]
-    lassign $dev(x${i}_r$side,ring) rx0 ry0 rx1 ry1
-    set shift [expr {$x - $rx0}]
-    select cell x${i}_r$side
-    move [fmt $shift] [fmt $n]
-    select clear
-    set x_left [expr {[lindex $ends 0 0] + $shift}]
-    set x_right [expr {[lindex $ends 1 0] + $shift}]
-    via1 $x_left $tn(d)
-    use $d $tn(d) $x_left
-    via1 $x_right $tn(g)
-    use $g $tn(g) $x_right
-    set right [expr {max($right, $rx1 + $shift)}]
+    set x [mos x${i}_loadb$side $nmos_lvt $wl 0.25 2 $x $n $s]
+    set right [expr {max($right, $x + 0.7)}]
 
     sd x${i}_sink$side $g $tn(g) $vss $tn(vss)
     tie x${i}_sink$side $vss $tn(vss)
@@ -426,7 +419,7 @@ proc half {i k nsink x0 s side} {
 # one stage from x0; returns its right edge
 proc stage {i k nsink x0} {
     global nmos nmos_lvt pmos pmos_lvt track y_inp y_vbn y_sink y_gcm y_dcm \
-        y_loop y_vbp y_vdd y_vss y_nfet y_pfet dev
+        y_loop y_vbp y_vdd y_vss y_nfet y_pfet rlen dev
     set vss vss$i
     set x_right [half $i $k $nsink $x0 1 p]
     set x_right [expr {max($x_right, [half $i $k $nsink $x0 -1 n])}]
@@ -472,16 +465,35 @@ proc stage {i k nsink x0} {
     via3 $xv $y_vss
     via3 $xv [expr {-$y_vss}]
 
+    # gain resistors, one above and one below the axis; the inner end takes
+    # the load gate, the outer end the load drain
+    set x [expr {$x_right + 2.5}]
+    set len [format %.2f [expr {$rlen / $k}]]
+    set tpg [expr {$y_nfet + $track(nfet,g)}]
+    set tpd [expr {$y_nfet + $track(nfet,d)}]
+    foreach s {1 -1} side {p n} {
+        set ends [resistor x${i}_r$side 1.41 $len $x 0 0]
+        lassign $dev(x${i}_r$side,ring) rx0 ry0 rx1 ry1
+        set dy [expr {$s * (0.6 + ($ry1 - $ry0) / 2.0)}]
+        select cell x${i}_r$side
+        move 0um [fmt $dy]
+        select clear
+        set inner [lindex $ends [expr {$s > 0 ? 0 : 1}]]
+        set outer [lindex $ends [expr {$s > 0 ? 1 : 0}]]
+        lset inner 1 [expr {[lindex $inner 1] + $dy}]
+        lset outer 1 [expr {[lindex $outer 1] + $dy}]
+        end_to $inner g$side$i [expr {$s * $tpg}] -0.35
+        end_to $outer d$side$i [expr {$s * $tpd}] 0.35
+    }
+
     # element loop column: averaging resistors, sink line, capacitor
-    set x [expr {$x_right + 1.5}]
+    set x [expr {$x + 2.2}]
     set ends {}
     foreach role {r3 r5 r6 r4} {
         lappend ends [resistor x${i}_$role 0.69 46 [expr {$x + 0.6}] 0 0]
         set x [expr {$x + 2.4}]
     }
     lassign $ends r3 r5 r6 r4
-    set tpg [expr {$y_nfet + $track(nfet,g)}]
-    set tpd [expr {$y_nfet + $track(nfet,d)}]
     end_to [lindex $r3 1] gp$i $tpg
     end_to [lindex $r3 0] gcm$i $y_gcm
     end_to [lindex $r5 1] dp$i $tpd

@@ -1,5 +1,4 @@
-# gain chain: kit devices placed and wired on fixed tracks
-# run from the project root by make layout; writes build/layout/vga_chain.gds
+# run from the project root; writes build/layout/vga_chain.gds
 
 # triode of the gain element: width per finger at k = 1, length, fingers
 lassign {2.6 0.5 1} triode_w triode_l triode_fingers
@@ -18,11 +17,9 @@ load vga_chain
 snap internal
 
 # row heights (um), top half; the bottom half is the mirror image
-set y_axis 0.0
 set y_nfet 15.0
 set y_pfet 30.0
 set y_loop 19.5
-set pitch 0.52
 
 # tracks, as offsets from the row centre
 array set track {
@@ -113,48 +110,26 @@ proc shape {def} {
     return $result
 }
 
-# place a generated cell so that its reference point lands on x y;
-# rotate turns it a quarter clockwise
-proc place {name model params x y reference {rotate 0}} {
+# generated cell with its own origin on x y
+proc place {name model params x y} {
     global dev
     set p [sky130::${model}_defaults]
     foreach {key value} $params {dict set p $key $value}
     box values 0 0 0 0
     magic::gencell sky130::$model $name {*}$p
     set geometry [shape [instance list celldef $name]]
-    lassign [dict get $geometry fixed] fx0 fy0 fx1 fy1
-    lassign $reference rx ry
-    select cell $name
-    if {$rotate} {
-        rotate 90
-        set ox [expr {-$fy0}]
-        set oy [expr {$fx1}]
-        set rx2 $ry
-        set ry2 [expr {-$rx}]
-    } else {
-        set ox [expr {-$fx0}]
-        set oy [expr {-$fy0}]
-        set rx2 $rx
-        set ry2 $ry
-    }
+    lassign [dict get $geometry fixed] fx0 fy0
     lassign [instance list abutment $name] ax ay
-    set cx [expr {$ax * 0.005 + $ox}]
-    set cy [expr {$ay * 0.005 + $oy}]
-    set dx [expr {$x - $rx2 - $cx}]
-    set dy [expr {$y - $ry2 - $cy}]
-    move [fmt $dx] [fmt $dy]
+    select cell $name
+    move [fmt [expr {$x + $fx0 - $ax * 0.005}]] [fmt [expr {$y + $fy0 - $ay * 0.005}]]
     select clear
-    set dev($name,origin) [list [expr {$x - $rx2}] [expr {$y - $ry2}]]
-    set dev($name,rotate) $rotate
+    set dev($name,origin) [list $x $y]
     return $geometry
 }
 
 proc absolute {name px py} {
     global dev
     lassign $dev($name,origin) ox oy
-    if {$dev($name,rotate)} {
-        return [list [expr {$ox + $py}] [expr {$oy - $px}]]
-    }
     return [list [expr {$ox + $px}] [expr {$oy + $py}]]
 }
 
@@ -172,7 +147,7 @@ proc mos {name model w l nf x y side} {
     # fingers shorter than 0.26 um get a wider pitch, so every finger
     # takes its contact on the same side
     if {$l < 0.26 && $nf > 1} {lappend params min_effl 0.26 min_allc 0}
-    set geometry [place $name $model $params 0 0 {0 0}]
+    set geometry [place $name $model $params 0 0]
     set contacts {}
     foreach layer {ndiffc pdiffc} {
         if {[dict exists $geometry $layer]} {set contacts [dict get $geometry $layer]}
@@ -279,22 +254,20 @@ proc gate {name net y {end 0}} {
     use $net $y $x
 }
 
-# high-resistance poly resistor; returns its two end contacts
-proc resistor {name w l x y rotate} {
+# high-resistance poly resistor standing upright; returns its end contacts,
+# lower one first
+proc resistor {name w l x y} {
     global dev
     set model sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
-    set geometry [place $name $model [list l $l guard 1] $x $y {0 0} $rotate]
+    set geometry [place $name $model [list l $l guard 1] $x $y]
     set ends {}
     foreach r [dict get $geometry xpolycontact] {
         lassign $r a b c d
         lappend ends [absolute $name [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]]
     }
     lassign [dict get $geometry fixed] fx0 fy0 fx1 fy1
-    lassign [absolute $name $fx0 $fy0] rx0 ry0
-    lassign [absolute $name $fx1 $fy1] rx1 ry1
-    set dev($name,ring) [list [expr {min($rx0, $rx1)}] [expr {min($ry0, $ry1)}] \
-        [expr {max($rx0, $rx1)}] [expr {max($ry0, $ry1)}]]
-    return [lsort -real -index 1 [lsort -real -index 0 $ends]]
+    set dev($name,ring) [concat [absolute $name $fx0 $fy0] [absolute $name $fx1 $fy1]]
+    return [lsort -real -index 1 $ends]
 }
 
 # resistor end up or down to a track, on metal 2 when the track is close
@@ -472,7 +445,7 @@ proc stage {i k nsink x0} {
     set tpg [expr {$y_nfet + $track(nfet,g)}]
     set tpd [expr {$y_nfet + $track(nfet,d)}]
     foreach s {1 -1} side {p n} {
-        set ends [resistor x${i}_r$side 1.41 $len $x 0 0]
+        set ends [resistor x${i}_r$side 1.41 $len $x 0]
         lassign $dev(x${i}_r$side,ring) rx0 ry0 rx1 ry1
         set dy [expr {$s * (0.6 + ($ry1 - $ry0) / 2.0)}]
         select cell x${i}_r$side
@@ -490,7 +463,7 @@ proc stage {i k nsink x0} {
     set x [expr {$x + 2.2}]
     set ends {}
     foreach role {r3 r5 r6 r4} {
-        lappend ends [resistor x${i}_$role 0.69 46 [expr {$x + 0.6}] 0 0]
+        lappend ends [resistor x${i}_$role 0.69 46 [expr {$x + 0.6}] 0]
         set x [expr {$x + 2.4}]
     }
     lassign $ends r3 r5 r6 r4
@@ -506,28 +479,14 @@ proc stage {i k nsink x0} {
     # the capacitor keeps 1.34 um of its own from any other metal 3
     set x_sink [expr {$x + 0.6}]
     set x_cap [expr {$x_sink + 13.4}]
-    box values 0 0 0 0
-    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set p w 22
-    dict set p l 22
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 x${i}_cap {*}$p
-    set geometry [shape [instance list celldef x${i}_cap]]
-    set box3 {1e9 1e9 -1e9 -1e9}
+    set geometry [place x${i}_cap sky130_fd_pr__cap_mim_m3_1 {w 22 l 22} $x_cap 0]
+    set cap_x0 $x_cap
+    set cap_y0 0
     foreach r [dict get $geometry metal3] {
         lassign $r a b c d
-        lassign $box3 e f g h
-        set box3 [list [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$g)}] [expr {max($d,$h)}]]
+        set cap_x0 [expr {min($cap_x0, $x_cap + $a)}]
+        set cap_y0 [expr {min($cap_y0, $b)}]
     }
-    lassign $box3 m0 m1 m2 m3
-    lassign [instance list abutment x${i}_cap] ax ay
-    lassign [dict get $geometry fixed] fx0 fy0
-    set ox [expr {$ax * 0.005 - $fx0}]
-    set oy [expr {$ay * 0.005 - $fy0}]
-    select cell x${i}_cap
-    move [fmt [expr {$x_cap - ($ox + ($m0 + $m2) / 2.0)}]] [fmt [expr {- ($oy + ($m1 + $m3) / 2.0)}]]
-    select clear
-    set cap_x0 [expr {$x_cap - ($m2 - $m0) / 2.0}]
-    set cap_y0 [expr {-($m3 - $m1) / 2.0}]
     set x_sense [expr {$x_cap + 12.7}]
 
     # top plate onto the sink line, bottom plate onto vss below

@@ -580,6 +580,8 @@ gate mute_n mute [expr {-$ym - 2.9}]
 sd mute_in muteb [expr {-$ym + 0.26}] vssm [expr {-$ym - 0.26}]
 tie mute_in vssm [expr {-$ym - 0.26}]
 gate mute_in mute [expr {-$ym - 2.9}]
+
+# inputs, mute lines and supplies along the left edge
 set yo [expr {$y_pfet + $track(pfet,out)}]
 drop outp0 0.5 [expr {-$ym + 0.78}] $yo
 via2 0.5 [expr {$ym + 0.78}]

@@ -11,9 +11,9 @@ cosim := $(BUILD)/cosim/storvga_seq_cosim.so
 python := $(BUILD)/python.stamp
 crossed_benches := ac_gain op_offset stb startup outbuf_block
 
-.PHONY: all netlists cosim python sim test crossed wake-min plots clean
+.PHONY: all netlists cosim layout python sim test crossed wake-min plots layout-plot clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(netlists)
 
@@ -48,6 +48,7 @@ sim: all python
 test: all python
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:"; cat signoff/pending
+	$(SIGNOFF) run signoff/vga_chain.toml
 	$(SIGNOFF) run signoff/storvga.toml
 
 # records for the datasheet; a missed limit is recorded, a run that gives no figure stops the target
@@ -62,6 +63,19 @@ wake-min: all python
 
 plots: python
 	$(PYTHON) doc/plots.py all $(BUILD)/signoff/storvga/spec doc/figures
+
+layout: $(BUILD)/layout/vga_chain.gds
+
+# the script writes the generated device cells beside the layout
+$(BUILD)/layout/vga_chain.gds: layout/vga_chain.tcl
+	@rm -rf $(@D)
+	@mkdir -p $(BUILD)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/vga_chain.tcl < /dev/null > $(BUILD)/layout.log 2>&1
+	@test -s $@ || { tail -n 30 $(BUILD)/layout.log; exit 1; }
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/layout_plot.py $(BUILD)/layout/vga_chain.gds doc/figures/chain_layout.png
 
 clean:
 	rm -rf $(BUILD)

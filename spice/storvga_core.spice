@@ -14,4 +14,8 @@ cbias4 vbn_ref vss 80f
 cbias5 vbp_ref vss 80f
 cout1 outp vss 30f
 cout2 outn vss 30f
+cchain1 chp vss 20f $ chain to output stage
+cchain2 chn vss 20f
+ccorr1 corrp vss 30f $ integrator to stage 1 load gates
+ccorr2 corrn vss 30f
 .ends storvga_core

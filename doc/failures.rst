@@ -167,3 +167,42 @@ p-wells with their bodies on their sources, which lifts the common mode by
 about 40 mV (0.34 to 0.56 V). A native follower lifted it to 1.0 to 1.15 V,
 which starves the integrator's tail at ss -40 C, so it was not kept. The wake
 offset at ff 85 C is 5.1 mV over five seeds at commit e75d02b.
+
+Supply tracks shorted between stages in the layout
+--------------------------------------------------
+
+The first extraction of all four stages joined vdd and vss. The supply tracks
+of the loop-amplifier row were placed by net name alone, so they ran on into
+the next stage, where the sink gate contact sits at a height that changes with
+k. Each stage now keeps its own supply tracks, which reach the rails through
+their own drops.
+
+Tail gate contact on the input line
+-----------------------------------
+
+For k below 1 the tail's gate contact landed on the input line that crossed
+over the tail, which joined vbn_gm to every stage output in the extraction.
+The input lines now run above the bias line, and the pair sits ahead of the
+tail.
+
+Layout rules met at single-finger devices and the capacitor
+-----------------------------------------------------------
+
+Single-finger devices have a 0.44 um column pitch, which can't take vias on
+both columns at one height, so their dummies are strapped on metal 1 with one
+via. The MIM capacitor needs 1.34 um to any unrelated metal 3, so the sink line
+sits 13.4 um from the capacitor centre and the loop-amplifier row was raised.
+PMOS rings placed 0.7 um apart in one well left a 0.17 um n-well notch, which
+is now filled.
+
+Bandwidth lost to the layout
+----------------------------
+
+The first extracted chain gave 180.6 MHz at tt against 318.6 MHz on the
+schematic without wire estimates (chain_ac, tt_027C_1v80). Removing the
+extracted capacitance of the fold nodes alone gave 227 MHz, and of the
+stage-to-stage nets 235 MHz. The fold line now drops straight from between fold
+source and cascode to the pair, the input line no longer crosses the tail,
+and the PMOS track pitch went from 0.52 to 0.70 um, which gave 194.7 MHz. Most
+of what remains is source and drain metal and the wells of the cascodes and
+followers.

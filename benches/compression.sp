@@ -18,7 +18,7 @@ bsn sno 0 v = 0.9 - 0.5 * v(amp) * sin(2 * pi * 10e6 * time)
 rsp spo inp 500
 rsn sno inn 500
 
-xdut inp inn outp outn vctrl iref bias_en fast mute vdd 0 storvga_core
+xdut inp inn outp outn vctrl iref bias_en fast fast fast fast mute vdd 0 storvga_core
 clp outp 0 0.5p
 cln outn 0 0.5p
 

@@ -17,7 +17,7 @@ vcm cm 0 0.9
 rsp sp inp 500
 rsn sn inn 500
 
-xdut inp inn outp outn vctrl iref bias_en fast mute vdd 0 storvga_core
+xdut inp inn outp outn vctrl iref bias_en fast fast fast fast mute vdd 0 storvga_core
 clp outp 0 0.5p
 cln outn 0 0.5p
 

@@ -14,7 +14,7 @@ vsn sn 0 0.9
 rsp sp inp 500
 rsn sn inn 500
 
-xdut inp inn outp outn vctrl iref bias_en fast mute vdd 0 storvga_core
+xdut inp inn outp outn vctrl iref bias_en fast fast fast fast mute vdd 0 storvga_core
 clp outp 0 0.5p
 cln outn 0 0.5p
 
@@ -23,6 +23,12 @@ set num_threads=1
 op
 let vos_mv = (v(outp) - v(outn)) * 1e3
 echo vos_mv = $&vos_mv
+let int_diff_v = v(xdut.xdcoc.intp) - v(xdut.xdcoc.intn)
+let ip = @m.xdut.xdcoc.xmf1.msky130_fd_pr__pfet_01v8_lvt[id]
+let in = @m.xdut.xdcoc.xmf2.msky130_fd_pr__pfet_01v8_lvt[id]
+let corr_share = (in - ip) / (in + ip)
+echo int_diff_v = $&int_diff_v
+echo corr_share = $&corr_share
 set vos_normal = "$&vos_mv"
 set vfull = "$&v(vdd)"
 

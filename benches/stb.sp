@@ -1,4 +1,4 @@
-storvga stb: loop gains of the offset loop and the common-mode loop, stage peaking
+storvga stb: loop gains of the offset loop and the common-mode loops, stage peaking
 .include $ROOT/benches/fixtures/core_loops.spice
 
 vdd vdd 0 {vdd}
@@ -14,7 +14,7 @@ vsn sn 0 dc 0.9 ac -0.5
 rsp sp inp 500
 rsn sn inn 500
 
-xdut inp inn outp outn vctrl iref bias_en fast mute vdd 0 corrp corrn cmfb_in storvga_core_loops
+xdut inp inn outp outn vctrl iref bias_en fast fast fast fast mute vdd 0 corrp corrn cmfb_in cms_in storvga_core_loops
 clp outp 0 0.5p
 cln outn 0 0.5p
 
@@ -22,6 +22,7 @@ cln outn 0 0.5p
 iinjp 0 corrp dc 0 ac 0
 iinjn 0 corrn dc 0 ac 0
 icm 0 cmfb_in dc 0 ac 0
+ics 0 cms_in dc 0 ac 0
 
 .control
 set num_threads=1
@@ -42,16 +43,16 @@ alter iinjp acmag = 0.5
 alter iinjn acmag = -0.5
 alter vc dc = 0
 ac dec 20 1e-2 1e9
-wrdata dcoc_normal_max.txt i(v.xdut.vretp)-i(v.xdut.vretn)
+wrdata dcoc_normal_max.txt i(v.xdut.vretp)-i(v.xdut.vretn) v(xdut.xdcoc.intp)-v(xdut.xdcoc.intn) v(outp)-v(outn)
 alter vc dc = $vfull
 ac dec 20 1e-2 1e9
-wrdata dcoc_normal_min.txt i(v.xdut.vretp)-i(v.xdut.vretn)
+wrdata dcoc_normal_min.txt i(v.xdut.vretp)-i(v.xdut.vretn) v(xdut.xdcoc.intp)-v(xdut.xdcoc.intn) v(outp)-v(outn)
 alter vfast dc = $vfull
 ac dec 20 1e-2 1e9
-wrdata dcoc_fast_min.txt i(v.xdut.vretp)-i(v.xdut.vretn)
+wrdata dcoc_fast_min.txt i(v.xdut.vretp)-i(v.xdut.vretn) v(xdut.xdcoc.intp)-v(xdut.xdcoc.intn) v(outp)-v(outn)
 alter vc dc = 0
 ac dec 20 1e-2 1e9
-wrdata dcoc_fast_max.txt i(v.xdut.vretp)-i(v.xdut.vretn)
+wrdata dcoc_fast_max.txt i(v.xdut.vretp)-i(v.xdut.vretn) v(xdut.xdcoc.intp)-v(xdut.xdcoc.intn) v(outp)-v(outn)
 
 * element loop of stage 1, common-mode test current into the load gates
 alter iinjn acmag = 0.5
@@ -63,12 +64,22 @@ alter vc dc = $vfull
 ac dec 20 1e3 1e10
 wrdata element_min.txt v(xdut.xchain.x1.sink)
 
-* common-mode loop, test current at the integrator's control input
+* common-mode loops of the integrator, test current at each control input, both modes
 alter iinjp acmag = 0
 alter iinjn acmag = 0
 alter icm acmag = 1
 alter vc dc = 0
 ac dec 20 1e-2 1e10
-wrdata cmfb.txt i(v.xdut.vcmret)
+wrdata cmfb_normal.txt i(v.xdut.vcmret)
+alter vfast dc = $vfull
+ac dec 20 1e-2 1e10
+wrdata cmfb_fast.txt i(v.xdut.vcmret)
+alter icm acmag = 0
+alter ics acmag = 1
+ac dec 20 1e-2 1e10
+wrdata cms_fast.txt i(v.xdut.vcsret)
+alter vfast dc = 0
+ac dec 20 1e-2 1e10
+wrdata cms_normal.txt i(v.xdut.vcsret)
 .endc
 .end

@@ -84,6 +84,27 @@ def phase_margin(frequency, loop_gain):
     return float((margin + 180) % 360 - 180)
 
 
+def low_frequency_gain_db(frequency, output, source):
+    """Gain |output / source| in dB at the lowest frequency, once the sweep has reached its DC plateau."""
+    frequency = _finite("frequency", frequency)
+    output = np.asarray(output, dtype=complex)
+    source = np.asarray(source, dtype=complex)
+    if output.shape != frequency.shape or source.shape != frequency.shape:
+        raise MeasureError("frequency and responses differ in length")
+    if frequency.size < 2:
+        raise MeasureError("a gain sweep needs two points or more")
+    if not (np.all(np.isfinite(output)) and np.all(np.isfinite(source))):
+        raise MeasureError("a response has a value that is not finite")
+    if np.any(np.abs(source[:2]) == 0):
+        raise MeasureError("the source response is zero at the lowest frequencies")
+    gain = np.abs(output[:2] / source[:2])
+    if gain[0] == 0:
+        raise MeasureError("the output response is zero at the lowest frequency")
+    if abs(gain[1] / gain[0] - 1) > 0.01:
+        raise MeasureError("the sweep does not start on the DC plateau of the gain")
+    return float(20 * math.log10(gain[0]))
+
+
 def peaking_db(frequency, response, reference_frequency):
     """Peak of |H| above its value at the reference frequency, in dB (0 where there is none)."""
     frequency = _finite("frequency", frequency)

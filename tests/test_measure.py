@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from storvga.measure import (
+    low_frequency_gain_db,
     MeasureError,
     compression_point,
     margin_from_peaking,
@@ -124,3 +125,32 @@ def test_compression_point_rejects_unordered_or_uncompressed_sweeps():
         compression_point([2e-3, 1e-3], [0.2, 0.1])
     with pytest.raises(MeasureError):
         compression_point([1e-3, 2e-3], [0.1, 0.2])
+
+
+def test_low_frequency_gain_of_a_one_pole_integrator():
+    frequency = np.logspace(-2, 6, 161)
+    source = np.full(frequency.shape, 0.5 + 0j)
+    output = source * 1000 / (1 + 1j * frequency / 10)
+    assert low_frequency_gain_db(frequency, output, source) == pytest.approx(60.0, abs=0.01)
+    assert low_frequency_gain_db(frequency, output / 2, source) == pytest.approx(60.0 - 6.02, abs=0.01)
+
+
+def test_low_frequency_gain_needs_the_dc_plateau():
+    frequency = np.logspace(1, 6, 101)
+    source = np.ones(frequency.shape, dtype=complex)
+    output = 1000 / (1 + 1j * frequency / 10)
+    with pytest.raises(MeasureError):
+        low_frequency_gain_db(frequency, output, source)
+
+
+def test_low_frequency_gain_rejects_garbled_input():
+    frequency = np.logspace(-2, 2, 41)
+    source = np.ones(frequency.shape, dtype=complex)
+    output = np.full(frequency.shape, 100 + 0j)
+    with pytest.raises(MeasureError):
+        low_frequency_gain_db(frequency, output[:-1], source)
+    output[0] = np.nan
+    with pytest.raises(MeasureError):
+        low_frequency_gain_db(frequency, output, source)
+    with pytest.raises(MeasureError):
+        low_frequency_gain_db(frequency, np.full(frequency.shape, 100 + 0j), np.zeros(frequency.shape))

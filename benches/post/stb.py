@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 
 from storvga import runfiles
-from storvga.measure import margin_from_peaking, peaking_db, phase_margin
+from storvga.measure import low_frequency_gain_db, margin_from_peaking, peaking_db, phase_margin
 
 folder = runfiles.run_folder()
 
@@ -42,20 +42,28 @@ dcoc_files = sorted(glob.glob(os.path.join(folder, "dcoc_*.txt")))
 if len(dcoc_files) != 4:
     sys.exit(f"expected four offset-loop runs, found {len(dcoc_files)}")
 dcoc_margins = []
+integrator_gains = []
 for path in dcoc_files:
-    frequency, (returned,) = complex_columns(path, 1)
+    frequency, (returned, integrator, output) = complex_columns(path, 3)
     margin = phase_margin(frequency, -returned)
     if math.isinf(margin):
         print(f"dcoc loop {os.path.basename(path)}: loop gain below one at every frequency")
     else:
         print(f"dcoc loop {os.path.basename(path)}: {margin:.2f} deg")
     dcoc_margins.append(margin)
+    integrator_gains.append(low_frequency_gain_db(frequency, integrator, output))
 if all(math.isinf(margin) for margin in dcoc_margins):
     sys.exit("the offset loop reaches a loop gain of one in no run, so its margin was not measured")
 print(f"dcoc_pm_deg = {min(dcoc_margins):.2f}")
+print(f"dcoc_dc_gain_db = {min(integrator_gains):.2f}")
 
-frequency, (common,) = complex_columns(os.path.join(folder, "cmfb.txt"), 1)
-common_margin = phase_margin(frequency, -common)
-if math.isinf(common_margin):
-    sys.exit("the common-mode loop gain stays below one, so its margin was not measured")
-print(f"cmfb_pm_deg = {common_margin:.2f}")
+common_margins = {}
+for name in ("cmfb_normal", "cmfb_fast", "cms_normal", "cms_fast"):
+    frequency, (common,) = complex_columns(os.path.join(folder, f"{name}.txt"), 1)
+    margin = phase_margin(frequency, -common)
+    if math.isinf(margin):
+        sys.exit(f"the common-mode loop gain of {name} stays below one, so its margin was not measured")
+    common_margins[name] = margin
+print(f"cmfb_stage1_pm_deg = {min(common_margins['cmfb_normal'], common_margins['cmfb_fast']):.2f}")
+print(f"cmfb_stage2_pm_deg = {min(common_margins['cms_normal'], common_margins['cms_fast']):.2f}")
+print(f"cmfb_pm_deg = {min(common_margins.values()):.2f}")

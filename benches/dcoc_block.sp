@@ -1,247 +1,120 @@
-* vga_dcoc block bench
+* vga_dcoc block bench: gear corners, settling in fast mode, supply current, power-down hold
 
-.param vos_out=0.3 rt=77k
+* the chain is a stand-in: 42 dB from the input, 78 kohm from the correction currents,
+* two poles at 400 MHz, clipping at 1 V differential, about the middle of the output
+* common-mode range
+.param gain=126 rt=78k vsat=1 cmo=0.45 step_range=28m step_small=10m
 
-* supplies and controls
-vdda vdda 0 {vdd}
-vhi hi 0 {vdd}
-vlo lo 0 0
-vcr cr 0 0.5
-vos vos 0 dc {vos_out} ac 1
-vos0 vos0 0 dc {vos_out}
-vos1 vos1 0 dc 1
-ven en 0 pwl(0 0 2u 0 2.01u {vdd})
-vpd pdb 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
-vfs fseq 0 pwl(0 0 2u 0 2.01u {vdd} 3.1u {vdd} 3.11u 0)
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+vref vref 0 {vdd}
+iref vref iref 20u
+ven bias_en 0 dc {vdd} pwl(0 {vdd} 8u {vdd} 8.01u 0)
+vf1 fast1 0 0
+vf2 fast2 0 0
+vf3 fast3 0 0
+vf4 fast4 0 0
+xbias iref bias_en vbn_gm vbp_gm vcp vbn_ref vbp_ref vdd 0 vga_bias
 
-* bias stand-in, always awake
-ibp vbp 0 10u
-xbp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ibn vdda vbn 10u
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input offset: settled at zero, then steps of 10 mV and of the whole range
+vos os 0 dc 0 ac 1 pwl(0 0 1u 0 1.001u {step_small} 3u {step_small} 3.001u 0 5u 0 5.001u {step_range})
 
-* keeps the ac injections of one instance off the others
-cbp vbp vdda 1
-cbn vbn 0 1
+* corrections return into the load-gate level through 0 V probes
+vcp corrp sensep 0
+vcn corrn sensen 0
+vgp sensep 0 0.58
+vgn sensen 0 0.58
+bcor cor1 0 v = {rt} * (i(vcp) - i(vcn))
+rcor1 cor1 cor2 1k
+ccor1 cor2 0 0.4p
+bcor2 cor3 0 v = v(cor2)
+rcor2 cor3 cor4 1k
+ccor2 cor4 0 0.4p
+bout dout 0 v = {vsat} * tanh(({gain} * v(os) - v(cor4)) / {vsat})
+bop oep 0 v = {cmo} + 0.5 * v(dout)
+bon oen 0 v = {cmo} - 0.5 * v(dout)
+rop oep outp 100
+ron oen outn 100
+cop outp 0 0.5p
+con outn 0 0.5p
 
-* bias stand-in, released by en and clamped in power-down, ten units wide so that it
-* charges the gates of three instances within about 20 ns
-ibpt vbpt 0 pwl(0 0 2u 0 2.01u 100u)
-xbpt vbpt vbpt vdda vdda sky130_fd_pr__pfet_01v8 W=40 L=1 nf=10 ad=5.8 as=6.96 pd=45.8 ps=54.96
-xbpc vbpt en vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ibnt vdda vbnt pwl(0 0 2u 0 2.01u 100u)
-xbnt vbnt vbnt 0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=10 ad=2.9 as=3.48 pd=25.8 ps=30.96
-xbnc vbnt pdb 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* closed loop, normal and fast
-rcpn corrpn cr 700
-rcnn corrnn cr 700
-eopn oen 0 vol={0.65+0.5*(V(vos)-rt/700*(V(corrpn)-V(corrnn)))}
-eonn nen 0 vol={0.65-0.5*(V(vos)-rt/700*(V(corrpn)-V(corrnn)))}
-ropn oen outpn 100
-ronn nen outnn 100
-copn outpn 0 0.5p
-conn outnn 0 0.5p
-vddn vddn 0 {vdd}
-vcmn cmon cmin 0
-xn outpn outnn lo hi corrpn corrnn cmon cmin vbn vbp vddn 0 vga_dcoc
-
-rcpf corrpf cr 700
-rcnf corrnf cr 700
-eopf oef 0 vol={0.65+0.5*(V(vos)-rt/700*(V(corrpf)-V(corrnf)))}
-eonf nef 0 vol={0.65-0.5*(V(vos)-rt/700*(V(corrpf)-V(corrnf)))}
-ropf oef outpf 100
-ronf nef outnf 100
-copf outpf 0 0.5p
-conf outnf 0 0.5p
-vddf vddf 0 {vdd}
-vcmf cmof cmif 0
-xf outpf outnf hi hi corrpf corrnf cmof cmif vbn vbp vddf 0 vga_dcoc
-
-* offset loop broken at corrp and corrn
-rcpon corrpon cr 700
-rcnon corrnon cr 700
-rlpon corrpon lpon 1g
-clpon lpon 0 1
-rlnon corrnon lnon 1g
-clnon lnon 0 1
-vinjon injon 0 dc 0 ac 1
-eopon oeon 0 vol={0.65+0.5*(V(vos0)-rt/700*(V(lpon)-V(lnon)+V(injon)))}
-eonon neon 0 vol={0.65-0.5*(V(vos0)-rt/700*(V(lpon)-V(lnon)+V(injon)))}
-ropon oeon outpon 100
-ronon neon outnon 100
-copon outpon 0 0.5p
-conon outnon 0 0.5p
-vddon vddon 0 {vdd}
-vcmon cmoon cmion 0
-xon outpon outnon lo hi corrpon corrnon cmoon cmion vbn vbp vddon 0 vga_dcoc
-
-rcpof corrpof cr 700
-rcnof corrnof cr 700
-rlpof corrpof lpof 1g
-clpof lpof 0 1
-rlnof corrnof lnof 1g
-clnof lnof 0 1
-vinjof injof 0 dc 0 ac 1
-eopof oeof 0 vol={0.65+0.5*(V(vos0)-rt/700*(V(lpof)-V(lnof)+V(injof)))}
-eonof neof 0 vol={0.65-0.5*(V(vos0)-rt/700*(V(lpof)-V(lnof)+V(injof)))}
-ropof oeof outpof 100
-ronof neof outnof 100
-copof outpof 0 0.5p
-conof outnof 0 0.5p
-vddof vddof 0 {vdd}
-vcmof cmoof cmiof 0
-xof outpof outnof hi hi corrpof corrnof cmoof cmiof vbn vbp vddof 0 vga_dcoc
-
-* common-mode loop broken at cmfb_out and cmfb_in
-rcpcn corrpcn cr 700
-rcncn corrncn cr 700
-eopcn oecn 0 vol={0.65+0.5*(V(vos0)-rt/700*(V(corrpcn)-V(corrncn)))}
-eoncn necn 0 vol={0.65-0.5*(V(vos0)-rt/700*(V(corrpcn)-V(corrncn)))}
-ropcn oecn outpcn 100
-roncn necn outncn 100
-copcn outpcn 0 0.5p
-concn outncn 0 0.5p
-vddcn vddcn 0 {vdd}
-lcmcn cmocn cmicn 1e9
-vcmcn cmocn cmscn 0
-ccmcn cmscn 0 1
-icmcn 0 cmicn dc 0 ac 1
-xcn outpcn outncn lo hi corrpcn corrncn cmocn cmicn vbn vbp vddcn 0 vga_dcoc
-
-rcpcf corrpcf cr 700
-rcncf corrncf cr 700
-eopcf oecf 0 vol={0.65+0.5*(V(vos0)-rt/700*(V(corrpcf)-V(corrncf)))}
-eoncf necf 0 vol={0.65-0.5*(V(vos0)-rt/700*(V(corrpcf)-V(corrncf)))}
-ropcf oecf outpcf 100
-roncf necf outncf 100
-copcf outpcf 0 0.5p
-concf outncf 0 0.5p
-vddcf vddcf 0 {vdd}
-lcmcf cmocf cmicf 1e9
-vcmcf cmocf cmscf 0
-ccmcf cmscf 0 1
-icmcf 0 cmicf dc 0 ac 1
-xcf outpcf outncf hi hi corrpcf corrncf cmocf cmicf vbn vbp vddcf 0 vga_dcoc
-
-* wake with fast held high, and the sequenced wake
-rcpw corrpw cr 700
-rcnw corrnw cr 700
-eopw oew 0 vol={0.65+0.5*(V(vos0)-rt/700*(V(corrpw)-V(corrnw)))}
-eonw new 0 vol={0.65-0.5*(V(vos0)-rt/700*(V(corrpw)-V(corrnw)))}
-ropw oew outpw 100
-ronw new outnw 100
-copw outpw 0 0.5p
-conw outnw 0 0.5p
-vddw vddw 0 {vdd}
-vcmw cmow cmiw 0
-xw outpw outnw en en corrpw corrnw cmow cmiw vbnt vbpt vddw 0 vga_dcoc
-
-rcpv corrpv cr 700
-rcnv corrnv cr 700
-eopv oev 0 vol={0.65+0.5*(V(vos1)-rt/700*(V(corrpv)-V(corrnv)))}
-eonv nev 0 vol={0.65-0.5*(V(vos1)-rt/700*(V(corrpv)-V(corrnv)))}
-ropv oev outpv 100
-ronv nev outnv 100
-copv outpv 0 0.5p
-conv outnv 0 0.5p
-vddv vddv 0 {vdd}
-vcmv cmov cmiv 0
-xv outpv outnv en en corrpv corrnv cmov cmiv vbnt vbpt vddv 0 vga_dcoc
-
-rcps corrps cr 700
-rcns corrns cr 700
-eops oes 0 vol={0.65+0.5*(V(vos0)-rt/700*(V(corrps)-V(corrns)))}
-eons nes 0 vol={0.65-0.5*(V(vos0)-rt/700*(V(corrps)-V(corrns)))}
-rops oes outps 100
-rons nes outns 100
-cops outps 0 0.5p
-cons outns 0 0.5p
-vdds vdds 0 {vdd}
-vcms cmos cmis 0
-xs outps outns fseq en corrps corrns cmos cmis vbnt vbpt vdds 0 vga_dcoc
+xdut outp outn fast1 fast2 fast3 fast4 bias_en corrp corrn cmfb cmfb cms cms vbn_gm vbp_gm vbn_ref vddd 0 vga_dcoc
 
 .control
 set num_threads=1
-save all
 op
-let icorrp_ua = 1e6*(v(corrpn)-0.5)/700
-let icorrn_ua = 1e6*(v(corrnn)-0.5)/700
-let vres_mv = 1e3*(v(outpn)-v(outnn))
-let vcm_int = (v(xn.intp)+v(xn.intn))/2
-let vcm_int_fast = (v(xf.intp)+v(xf.intn))/2
-print icorrp_ua icorrn_ua vres_mv vcm_int vcm_int_fast v(xn.vref)
-print @m.xn.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xn.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xn.xmf1.msky130_fd_pr__pfet_01v8_lvt[gm]
+let idd_normal_ua = -i(vddd) * 1e6
+echo idd_normal_ua = $&idd_normal_ua
+set vfull = "$&v(vdd)"
 
-ac dec 40 10 1g
-let hn = db(v(outpn)-v(outnn))
-let hf = db(v(outpf)-v(outnf))
-meas ac hpn when hn=-3.0103 rise=1
-meas ac hpf when hf=-3.0103 rise=1
-let tn = -(v(corrpon)-v(corrnon))
-let tf = -(v(corrpof)-v(corrnof))
-let tnm = db(tn)
-let tfm = db(tf)
-let tnp = 180/pi*cph(tn)
-let tfp = 180/pi*cph(tf)
-meas ac fun when tnm=0 fall=1
-meas ac fuf when tfm=0 fall=1
-meas ac phn find tnp at=fun
-meas ac phf find tfp at=fuf
-let cn = -i(vcmcn)
-let cf = -i(vcmcf)
-let cnm = db(cn)
-let cfm = db(cf)
-let cnp = 180/pi*cph(cn)
-let cfp = 180/pi*cph(cf)
-meas ac fucn when cnm=0 fall=1
-meas ac fucf when cfm=0 fall=1
-meas ac phcn find cnp at=fucn
-meas ac phcf find cfp at=fucf
-meas ac t0n find tnm at=10
-meas ac c0n find cnm at=10
-let hp_normal_khz = hpn/1e3
-let hp_fast_khz = hpf/1e3
-let fu_normal_khz = fun/1e3
-let fu_fast_khz = fuf/1e3
-let pm_dcoc_normal_deg = 180+phn
-let pm_dcoc_fast_deg = 180+phf
-let pm_dcoc_deg = min(pm_dcoc_normal_deg, pm_dcoc_fast_deg)
-let pm_cmfb_normal_deg = 180+phcn
-let pm_cmfb_fast_deg = 180+phcf
-let pm_cmfb_deg = min(pm_cmfb_normal_deg, pm_cmfb_fast_deg)
-let fu_cmfb_normal_mhz = fucn/1e6
-let fu_cmfb_fast_mhz = fucf/1e6
-print hp_normal_khz hp_fast_khz fu_normal_khz fu_fast_khz pm_dcoc_normal_deg pm_dcoc_fast_deg pm_dcoc_deg
-print pm_cmfb_normal_deg pm_cmfb_fast_deg pm_cmfb_deg fu_cmfb_normal_mhz fu_cmfb_fast_mhz t0n c0n
+* loop corner of every gear: none, fast4, fast3-4, fast2-4, all
+ac dec 40 100 1e9
+let h = db(v(outp) - v(outn)) - db(v(os))
+let top = h[length(h) - 20] - 3.0103
+set level = "$&top"
+meas ac c0 when h=$level rise=1
+set corner0 = "$&c0"
+alter vf4 dc = $vfull
+ac dec 40 100 1e9
+let h = db(v(outp) - v(outn)) - db(v(os))
+meas ac c1 when h=$level rise=1
+set corner1 = "$&c1"
+alter vf3 dc = $vfull
+ac dec 40 100 1e9
+let h = db(v(outp) - v(outn)) - db(v(os))
+meas ac c2 when h=$level rise=1
+set corner2 = "$&c2"
+alter vf2 dc = $vfull
+ac dec 40 100 1e9
+let h = db(v(outp) - v(outn)) - db(v(os))
+meas ac c3 when h=$level rise=1
+set corner3 = "$&c3"
+alter vf1 dc = $vfull
+ac dec 40 100 1e9
+let h = db(v(outp) - v(outn)) - db(v(os))
+meas ac c4 when h=$level rise=1
+set corner4 = "$&c4"
+op
+let idd_fast_ua = -i(vddd) * 1e6
+echo idd_fast_ua = $&idd_fast_ua
+let corner_normal_khz = $corner0 / 1e3
+let corner_fast_mhz = $corner4 / 1e6
+let fast_ratio = $corner4 / $corner0
+let tau_gear0_ns = 1e9 / (2 * pi * $corner0)
+let tau_gear1_ns = 1e9 / (2 * pi * $corner1)
+let tau_gear2_ns = 1e9 / (2 * pi * $corner2)
+let tau_gear3_ns = 1e9 / (2 * pi * $corner3)
+let tau_gear4_ns = 1e9 / (2 * pi * $corner4)
+echo corner_normal_khz = $&corner_normal_khz
+echo corner_fast_mhz = $&corner_fast_mhz
+echo fast_ratio = $&fast_ratio
+echo tau_gear0_ns = $&tau_gear0_ns
+echo tau_gear1_ns = $&tau_gear1_ns
+echo tau_gear2_ns = $&tau_gear2_ns
+echo tau_gear3_ns = $&tau_gear3_ns
+echo tau_gear4_ns = $&tau_gear4_ns
 
-* loop-break elements back to plain wires for the transient
-alter cbp=1p
-alter cbn=1p
-alter clpon=1p
-alter clnon=1p
-alter clpof=1p
-alter clnof=1p
-alter ccmcn=1p
-alter ccmcf=1p
-alter lcmcn=1n
-alter lcmcf=1n
-tran 2n 8u
-let vdw = abs(v(outpw)-v(outnw))
-let vdv = abs(v(outpv)-v(outnv))
-let vds = v(outps)-v(outns)
-meas tran tsw when vdw=0.01 cross=last
-meas tran vs2 find vds at=4u
-meas tran v1f find vdv at=7.9u
-meas tran ipd avg i(vdds) from=1.5u to=1.99u
-meas tran ifs avg i(vdds) from=2.9u to=3.09u
-meas tran inm avg i(vdds) from=7.5u to=8u
-let settle_fast_ns = (tsw-2e-6)*1e9
-let vos_2us_mv = vs2*1e3
-let vres_fast_1v_mv = v1f*1e3
-let idd_pd_ua = -ipd*1e6
-let idd_fast_ua = -ifs*1e6
-let idd_normal_ua = -inm*1e6
-print settle_fast_ns vres_fast_1v_mv vos_2us_mv idd_pd_ua idd_fast_ua idd_normal_ua
+* settling in fast mode: output back within 10 mV after each step, out of clipping after
+* the whole range, then power-down
+tran 1n 9u
+let vd = v(outp) - v(outn)
+let ad = abs(vd)
+meas tran t_small when ad=10m cross=last from=1u to=3u
+meas tran t_range when ad=10m cross=last from=5u to=8u
+meas tran t_slew when ad=0.5 cross=last from=5u to=8u
+meas tran vhold find v(xdut.intp) at=8.9u
+meas tran vholdn find v(xdut.intn) at=8.9u
+meas tran ipd avg i(vddd) from=8.5u to=9u
+let settle_10mv_ns = (t_small - 1.001e-6) * 1e9
+let settle_range_ns = (t_range - 5.001e-6) * 1e9
+let slew_range_ns = (t_slew - 5.001e-6) * 1e9
+let hold_diff_mv = (vhold - vholdn) * 1e3
+let idd_pd_ua = -ipd * 1e6
+echo settle_10mv_ns = $&settle_10mv_ns
+echo settle_range_ns = $&settle_range_ns
+echo slew_range_ns = $&slew_range_ns
+echo hold_diff_mv = $&hold_diff_mv
+echo idd_pd_ua = $&idd_pd_ua
+wrdata settle.txt vd
 .endc
 .end

@@ -6,6 +6,7 @@ import pytest
 from storvga.measure import (
     MeasureError,
     compression_point,
+    low_frequency_gain_db,
     margin_from_peaking,
     peaking_db,
     phase_margin,
@@ -143,3 +144,32 @@ def test_worst_against_rejects_empty_or_garbled_values():
         worst_against([])
     with pytest.raises(MeasureError):
         worst_against([1.0, float("nan")], high=2)
+
+
+def test_low_frequency_gain_of_a_one_pole_integrator():
+    frequency = np.logspace(-2, 6, 161)
+    source = np.full(frequency.shape, 0.5 + 0j)
+    output = source * 1000 / (1 + 1j * frequency / 10)
+    assert low_frequency_gain_db(frequency, output, source) == pytest.approx(60.0, abs=0.01)
+    assert low_frequency_gain_db(frequency, output / 2, source) == pytest.approx(60.0 - 6.02, abs=0.01)
+
+
+def test_low_frequency_gain_needs_the_dc_plateau():
+    frequency = np.logspace(1, 6, 101)
+    source = np.ones(frequency.shape, dtype=complex)
+    output = 1000 / (1 + 1j * frequency / 10)
+    with pytest.raises(MeasureError):
+        low_frequency_gain_db(frequency, output, source)
+
+
+def test_low_frequency_gain_rejects_garbled_input():
+    frequency = np.logspace(-2, 2, 41)
+    source = np.ones(frequency.shape, dtype=complex)
+    output = np.full(frequency.shape, 100 + 0j)
+    with pytest.raises(MeasureError):
+        low_frequency_gain_db(frequency, output[:-1], source)
+    output[0] = np.nan
+    with pytest.raises(MeasureError):
+        low_frequency_gain_db(frequency, output, source)
+    with pytest.raises(MeasureError):
+        low_frequency_gain_db(frequency, np.full(frequency.shape, 100 + 0j), np.zeros(frequency.shape))

@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-cells := vga_chain vga_bias vga_dcoc vga_outbuf
+cells := vga_chain vga_bias vga_dcoc vga_outbuf vga_ctrl
 netlists := $(cells:%=$(BUILD)/xschem/%.spice)
 cosim := $(BUILD)/cosim/storvga_seq_cosim.so
 

@@ -40,12 +40,37 @@ echo gain_min_db = $&gain_min_db
 
 * triode overdrive at vctrl = vdd, stage 1
 op
-let tri_vov = v(vctrl) - v(xdut.corrp) - @m.xdut.xchain.x1.xm15.msky130_fd_pr__nfet_01v8[vth]
+let tri_vov = v(xdut.vtri) - v(xdut.corrp) - @m.xdut.xchain.x1.xm15.msky130_fd_pr__nfet_01v8[vth]
 echo triode_vov_v = $&tri_vov
 let rstage = @r.xdut.xchain.x1.xr2.rbody[resistance] + @r.xdut.xchain.x1.xr2.rhead[resistance]
 let rpar = 1 / (1 / rstage + @m.xdut.xchain.x1.xm15.msky130_fd_pr__nfet_01v8[gds])
 let loop_min = @m.xdut.xchain.x1.xm11.msky130_fd_pr__nfet_01v8_lvt[gm] * rpar
 echo stage1_gml_rpar_min = $&loop_min
+
+* load gm and gain element of both halves of every stage at vctrl = vdd
+let gmp = @m.xdut.xchain.x1.xm11.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gmn = @m.xdut.xchain.x1.xm10.msky130_fd_pr__nfet_01v8_lvt[gm]
+let relp = 1 / (1 / (@r.xdut.xchain.x1.xr2.rbody[resistance] + @r.xdut.xchain.x1.xr2.rhead[resistance]) + @m.xdut.xchain.x1.xm15.msky130_fd_pr__nfet_01v8[gds])
+let reln = 1 / (1 / (@r.xdut.xchain.x1.xr1.rbody[resistance] + @r.xdut.xchain.x1.xr1.rhead[resistance]) + @m.xdut.xchain.x1.xm14.msky130_fd_pr__nfet_01v8[gds])
+echo stage: 1 $&gmp $&gmn $&relp $&reln
+let gmp = @m.xdut.xchain.x2.xm11.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gmn = @m.xdut.xchain.x2.xm10.msky130_fd_pr__nfet_01v8_lvt[gm]
+let relp = 1 / (1 / (@r.xdut.xchain.x2.xr2.rbody[resistance] + @r.xdut.xchain.x2.xr2.rhead[resistance]) + @m.xdut.xchain.x2.xm15.msky130_fd_pr__nfet_01v8[gds])
+let reln = 1 / (1 / (@r.xdut.xchain.x2.xr1.rbody[resistance] + @r.xdut.xchain.x2.xr1.rhead[resistance]) + @m.xdut.xchain.x2.xm14.msky130_fd_pr__nfet_01v8[gds])
+echo stage: 2 $&gmp $&gmn $&relp $&reln
+let gmp = @m.xdut.xchain.x3.xm11.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gmn = @m.xdut.xchain.x3.xm10.msky130_fd_pr__nfet_01v8_lvt[gm]
+let relp = 1 / (1 / (@r.xdut.xchain.x3.xr2.rbody[resistance] + @r.xdut.xchain.x3.xr2.rhead[resistance]) + @m.xdut.xchain.x3.xm15.msky130_fd_pr__nfet_01v8[gds])
+let reln = 1 / (1 / (@r.xdut.xchain.x3.xr1.rbody[resistance] + @r.xdut.xchain.x3.xr1.rhead[resistance]) + @m.xdut.xchain.x3.xm14.msky130_fd_pr__nfet_01v8[gds])
+echo stage: 3 $&gmp $&gmn $&relp $&reln
+let gmp = @m.xdut.xchain.x4.xm11.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gmn = @m.xdut.xchain.x4.xm10.msky130_fd_pr__nfet_01v8_lvt[gm]
+let relp = 1 / (1 / (@r.xdut.xchain.x4.xr2.rbody[resistance] + @r.xdut.xchain.x4.xr2.rhead[resistance]) + @m.xdut.xchain.x4.xm15.msky130_fd_pr__nfet_01v8[gds])
+let reln = 1 / (1 / (@r.xdut.xchain.x4.xr1.rbody[resistance] + @r.xdut.xchain.x4.xr1.rhead[resistance]) + @m.xdut.xchain.x4.xm14.msky130_fd_pr__nfet_01v8[gds])
+echo stage: 4 $&gmp $&gmn $&relp $&reln
+let headroom = v(vdd) - v(xdut.vlim)
+echo vlim_v = $&v(xdut.vlim)
+echo vlim_headroom_v = $&headroom
 
 * maximum gain, whole band
 alter vc dc = 0

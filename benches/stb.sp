@@ -1,4 +1,4 @@
-storvga stb: loop gains of the offset loop and the common-mode loop, stage peaking
+storvga stb: loop gains of the offset loop, the common-mode loop and the control loops, stage peaking
 .include $ROOT/benches/fixtures/core_loops.spice
 
 vdd vdd 0 {vdd}
@@ -70,5 +70,29 @@ alter icm acmag = 1
 alter vc dc = 0
 ac dec 20 1e-2 1e10
 wrdata cmfb.txt i(v.xdut.vcmret)
+
+* control loops of vga_ctrl, test voltage at each sense input
+alter icm acmag = 0
+op
+let vl = v(xdut.vlim)
+let vl1 = 0.8 * vl
+let vl2 = 0.9 * vl
+let vl3 = vl - 0.03
+set follow1 = "$&vl1"
+set follow2 = "$&vl2"
+set follow3 = "$&vl3"
+alter @v.xdut.vtri_break[acmag] = 1
+foreach vset $follow1 $follow2 $follow3
+  alter vc dc = $vset
+  ac dec 20 1 1e10
+  wrdata ctrl_buffer_{$vset}.txt v(xdut.vtri) v(xdut.vtri_sense)
+end
+alter @v.xdut.vtri_break[acmag] = 0
+alter @v.xdut.vlim_break[acmag] = 1
+foreach vset 0 $follow2 $vfull
+  alter vc dc = $vset
+  ac dec 20 1 1e10
+  wrdata ctrl_replica_{$vset}.txt v(xdut.vlim) v(xdut.vlim_sense)
+end
 .endc
 .end

@@ -26,6 +26,20 @@ def smallest_fall(gains_db):
     return float(np.min(gains[:-1] - gains[1:]))
 
 
+def stage_loop_gain(gm_p, gm_n, element_p, element_n):
+    """gmL (R||Rtri) of a stage for a differential signal: mean element over the mean 1/gmL of both halves."""
+    values = _finite("stage halves", [gm_p, gm_n, element_p, element_n])
+    if np.any(values <= 0):
+        raise MeasureError("load gm and element resistance must be positive")
+    return float((values[2] + values[3]) / (1 / values[0] + 1 / values[1]))
+
+
+def farthest_from(values, target):
+    """The value farthest from target, with its sign kept."""
+    array = _finite("values", values)
+    return float(array[np.argmax(np.abs(array - target))])
+
+
 def uniform(time, value, start, stop, points):
     """Resample a waveform on a uniform grid over [start, stop)."""
     time = _finite("time", time)

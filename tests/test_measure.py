@@ -6,10 +6,12 @@ import pytest
 from storvga.measure import (
     MeasureError,
     compression_point,
+    farthest_from,
     margin_from_peaking,
     peaking_db,
     phase_margin,
     smallest_fall,
+    stage_loop_gain,
     tone_amplitude,
     window_mean,
 )
@@ -124,3 +126,36 @@ def test_compression_point_rejects_unordered_or_uncompressed_sweeps():
         compression_point([2e-3, 1e-3], [0.2, 0.1])
     with pytest.raises(MeasureError):
         compression_point([1e-3, 2e-3], [0.1, 0.2])
+
+
+def test_stage_loop_gain_of_equal_halves():
+    assert stage_loop_gain(2e-3, 2e-3, 800.0, 800.0) == pytest.approx(1.6)
+
+
+def test_stage_loop_gain_uses_the_mean_of_1_over_gm():
+    # 1 and 3 mS average to 1.5 mS in 1/gm; the elements average to 1 kohm
+    assert stage_loop_gain(1e-3, 3e-3, 900.0, 1100.0) == pytest.approx(1.5)
+    assert stage_loop_gain(3e-3, 1e-3, 1100.0, 900.0) == pytest.approx(1.5)
+
+
+def test_stage_loop_gain_rejects_missing_or_garbled_halves():
+    with pytest.raises(MeasureError):
+        stage_loop_gain(2e-3, float("nan"), 800.0, 800.0)
+    with pytest.raises(MeasureError):
+        stage_loop_gain(2e-3, 2e-3, -800.0, 800.0)
+    with pytest.raises(MeasureError):
+        stage_loop_gain(0.0, 2e-3, 800.0, 800.0)
+
+
+def test_farthest_from_picks_either_side_in_any_order():
+    assert farthest_from([1.62, 1.35, 1.8], 1.6) == pytest.approx(1.35)
+    assert farthest_from([1.8, 1.35, 1.62], 1.6) == pytest.approx(1.35)
+    assert farthest_from([1.5, 1.95, 1.6], 1.6) == pytest.approx(1.95)
+    assert farthest_from([1.95, 1.6, 1.5], 1.6) == pytest.approx(1.95)
+
+
+def test_farthest_from_rejects_missing_or_garbled_values():
+    with pytest.raises(MeasureError):
+        farthest_from([], 1.6)
+    with pytest.raises(MeasureError):
+        farthest_from([1.5, float("inf")], 1.6)

@@ -10,7 +10,7 @@ C {ipin.sym} -200 20 0 0 {name=p2 lab=inn}
 C {ipin.sym} -200 40 0 0 {name=p3 lab=mute}
 C {iopin.sym} -200 60 0 0 {name=p4 lab=corrp}
 C {iopin.sym} -200 80 0 0 {name=p5 lab=corrn}
-C {ipin.sym} -200 100 0 0 {name=p6 lab=vctrl}
+C {ipin.sym} -200 100 0 0 {name=p6 lab=vtri}
 C {opin.sym} -200 120 0 0 {name=p7 lab=chp}
 C {opin.sym} -200 140 0 0 {name=p8 lab=chn}
 C {ipin.sym} -200 160 0 0 {name=p9 lab=vbn_gm}
@@ -113,14 +113,14 @@ C {lab_pin.sym} 1280 -30 2 0 {name=lM4_S sig_type=std_logic lab=vdd}
 N 1280 0 1320 0 {lab=vdd}
 C {lab_pin.sym} 1320 0 2 0 {name=lM4_B sig_type=std_logic lab=vdd}
 T {mute inverter} 1340 40 0 0 0.2 0.2 {}
-C {vga_stage.sym} 1780 0 0 0 {name=X1 k=1 rlen=11.5 wtri=2.6 ltri=0.5 nsink=12}
+C {vga_stage.sym} 1780 0 0 0 {name=X1 k=1 rlen=11.5 wtri=16 ltri=0.5 nsink=12}
 C {lab_pin.sym} 1680 -40 0 0 {name=lX1_inp sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1680 -20 0 0 {name=lX1_inn sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1880 -40 2 0 {name=lX1_outp sig_type=std_logic lab=s1p}
 C {lab_pin.sym} 1880 -20 2 0 {name=lX1_outn sig_type=std_logic lab=s1n}
 C {lab_pin.sym} 1880 20 2 0 {name=lX1_gp sig_type=std_logic lab=corrp}
 C {lab_pin.sym} 1880 40 2 0 {name=lX1_gn sig_type=std_logic lab=corrn}
-C {lab_pin.sym} 1680 20 0 0 {name=lX1_vctrl sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1680 20 0 0 {name=lX1_vctrl sig_type=std_logic lab=vtri}
 C {lab_pin.sym} 1680 40 0 0 {name=lX1_vbn sig_type=std_logic lab=vbn_gm}
 C {lab_pin.sym} 1680 60 0 0 {name=lX1_vbp sig_type=std_logic lab=vbp_gm}
 C {lab_pin.sym} 1720 100 0 0 {name=lX1_vcp sig_type=std_logic lab=vcp}
@@ -128,14 +128,14 @@ C {lab_pin.sym} 1740 100 0 0 {name=lX1_vbr sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 1780 -100 0 0 {name=lX1_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 100 0 0 {name=lX1_vss sig_type=std_logic lab=vss}
 T {stage 1, full size, sink also takes the 20 uA of each correction pin} 1700 110 0 0 0.2 0.2 {}
-C {vga_stage.sym} 2620 0 0 0 {name=X2 k=0.7 rlen=11.5 wtri=2.6 ltri=0.5 nsink=10}
+C {vga_stage.sym} 2620 0 0 0 {name=X2 k=0.7 rlen=11.5 wtri=17 ltri=0.5 nsink=10}
 C {lab_pin.sym} 2520 -40 0 0 {name=lX2_inp sig_type=std_logic lab=s1p}
 C {lab_pin.sym} 2520 -20 0 0 {name=lX2_inn sig_type=std_logic lab=s1n}
 C {lab_pin.sym} 2720 -40 2 0 {name=lX2_outp sig_type=std_logic lab=s2p}
 C {lab_pin.sym} 2720 -20 2 0 {name=lX2_outn sig_type=std_logic lab=s2n}
 C {lab_pin.sym} 2720 20 2 0 {name=lX2_gp sig_type=std_logic lab=g2p}
 C {lab_pin.sym} 2720 40 2 0 {name=lX2_gn sig_type=std_logic lab=g2n}
-C {lab_pin.sym} 2520 20 0 0 {name=lX2_vctrl sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 2520 20 0 0 {name=lX2_vctrl sig_type=std_logic lab=vtri}
 C {lab_pin.sym} 2520 40 0 0 {name=lX2_vbn sig_type=std_logic lab=vbn_gm}
 C {lab_pin.sym} 2520 60 0 0 {name=lX2_vbp sig_type=std_logic lab=vbp_gm}
 C {lab_pin.sym} 2560 100 0 0 {name=lX2_vcp sig_type=std_logic lab=vcp}
@@ -143,14 +143,14 @@ C {lab_pin.sym} 2580 100 0 0 {name=lX2_vbr sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 2620 -100 0 0 {name=lX2_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 100 0 0 {name=lX2_vss sig_type=std_logic lab=vss}
 T {stage 2, 0.7 of stage 1} 2540 110 0 0 0.2 0.2 {}
-C {vga_stage.sym} 3460 0 0 0 {name=X3 k=0.5 rlen=11.5 wtri=2.6 ltri=0.5 nsink=10}
+C {vga_stage.sym} 3460 0 0 0 {name=X3 k=0.5 rlen=11.5 wtri=20 ltri=0.5 nsink=10}
 C {lab_pin.sym} 3360 -40 0 0 {name=lX3_inp sig_type=std_logic lab=s2p}
 C {lab_pin.sym} 3360 -20 0 0 {name=lX3_inn sig_type=std_logic lab=s2n}
 C {lab_pin.sym} 3560 -40 2 0 {name=lX3_outp sig_type=std_logic lab=s3p}
 C {lab_pin.sym} 3560 -20 2 0 {name=lX3_outn sig_type=std_logic lab=s3n}
 C {lab_pin.sym} 3560 20 2 0 {name=lX3_gp sig_type=std_logic lab=g3p}
 C {lab_pin.sym} 3560 40 2 0 {name=lX3_gn sig_type=std_logic lab=g3n}
-C {lab_pin.sym} 3360 20 0 0 {name=lX3_vctrl sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 3360 20 0 0 {name=lX3_vctrl sig_type=std_logic lab=vtri}
 C {lab_pin.sym} 3360 40 0 0 {name=lX3_vbn sig_type=std_logic lab=vbn_gm}
 C {lab_pin.sym} 3360 60 0 0 {name=lX3_vbp sig_type=std_logic lab=vbp_gm}
 C {lab_pin.sym} 3400 100 0 0 {name=lX3_vcp sig_type=std_logic lab=vcp}
@@ -158,14 +158,14 @@ C {lab_pin.sym} 3420 100 0 0 {name=lX3_vbr sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 3460 -100 0 0 {name=lX3_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3460 100 0 0 {name=lX3_vss sig_type=std_logic lab=vss}
 T {stage 3, 0.5 of stage 1} 3380 110 0 0 0.2 0.2 {}
-C {vga_stage.sym} 4300 0 0 0 {name=X4 k=0.5 rlen=11.5 wtri=2.6 ltri=0.5 nsink=10}
+C {vga_stage.sym} 4300 0 0 0 {name=X4 k=0.5 rlen=11.5 wtri=20 ltri=0.5 nsink=10}
 C {lab_pin.sym} 4200 -40 0 0 {name=lX4_inp sig_type=std_logic lab=s3p}
 C {lab_pin.sym} 4200 -20 0 0 {name=lX4_inn sig_type=std_logic lab=s3n}
 C {lab_pin.sym} 4400 -40 2 0 {name=lX4_outp sig_type=std_logic lab=chp}
 C {lab_pin.sym} 4400 -20 2 0 {name=lX4_outn sig_type=std_logic lab=chn}
 C {lab_pin.sym} 4400 20 2 0 {name=lX4_gp sig_type=std_logic lab=g4p}
 C {lab_pin.sym} 4400 40 2 0 {name=lX4_gn sig_type=std_logic lab=g4n}
-C {lab_pin.sym} 4200 20 0 0 {name=lX4_vctrl sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 4200 20 0 0 {name=lX4_vctrl sig_type=std_logic lab=vtri}
 C {lab_pin.sym} 4200 40 0 0 {name=lX4_vbn sig_type=std_logic lab=vbn_gm}
 C {lab_pin.sym} 4200 60 0 0 {name=lX4_vbp sig_type=std_logic lab=vbp_gm}
 C {lab_pin.sym} 4240 100 0 0 {name=lX4_vcp sig_type=std_logic lab=vcp}
@@ -173,6 +173,7 @@ C {lab_pin.sym} 4260 100 0 0 {name=lX4_vbr sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 4300 -100 0 0 {name=lX4_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4300 100 0 0 {name=lX4_vss sig_type=std_logic lab=vss}
 T {stage 4, as stage 3, drives the output stage} 4220 110 0 0 0.2 0.2 {}
+T {triodes 16 um per unit: vlim stays 0.19 V under vdd at ss -40 C 1.6 V with low resistors; stages 2 to 4 are wider (17, 20, 20) because their narrower fold and load fingers run denser} 1700 150 0 0 0.2 0.2 {}
 C {capa.sym} 5040 0 0 0 {name=C1 m=1 value=10f}
 C {lab_pin.sym} 5040 -30 0 0 {name=lW1_p sig_type=std_logic lab=s1p}
 C {lab_pin.sym} 5040 30 0 0 {name=lW1_m sig_type=std_logic lab=vss}
@@ -214,6 +215,6 @@ C {lab_pin.sym} 8820 -30 0 0 {name=lW10_p sig_type=std_logic lab=corrn}
 C {lab_pin.sym} 8820 30 0 0 {name=lW10_m sig_type=std_logic lab=vss}
 T {wire estimate from the offset loop} 8840 10 0 0 0.2 0.2 {}
 C {capa.sym} 9240 0 0 0 {name=C11 m=1 value=50f}
-C {lab_pin.sym} 9240 -30 0 0 {name=lW11_p sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 9240 -30 0 0 {name=lW11_p sig_type=std_logic lab=vtri}
 C {lab_pin.sym} 9240 30 0 0 {name=lW11_m sig_type=std_logic lab=vss}
 T {wire estimate, four stages} 9260 10 0 0 0.2 0.2 {}

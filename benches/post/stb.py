@@ -59,3 +59,21 @@ common_margin = phase_margin(frequency, -common)
 if math.isinf(common_margin):
     sys.exit("the common-mode loop gain stays below one, so its margin was not measured")
 print(f"cmfb_pm_deg = {common_margin:.2f}")
+
+# control loops: T = -v(out) / v(sense) with the test voltage between them
+ctrl_margins = {}
+for loop in ("buffer", "replica"):
+    paths = sorted(glob.glob(os.path.join(folder, f"ctrl_{loop}_*.txt")))
+    if len(paths) != 3:
+        sys.exit(f"expected three {loop} loop runs, found {len(paths)}")
+    margins = []
+    for path in paths:
+        frequency, (output, sense) = complex_columns(path, 2)
+        margin = phase_margin(frequency, -output / sense)
+        print(f"ctrl {loop} {os.path.basename(path)}: {margin:.2f} deg")
+        margins.append(margin)
+    if all(math.isinf(margin) for margin in margins):
+        sys.exit(f"the {loop} loop reaches a loop gain of one in no run, so its margin was not measured")
+    ctrl_margins[loop] = min(margins)
+    print(f"ctrl_{loop}_pm_deg = {ctrl_margins[loop]:.2f}")
+print(f"ctrl_pm_deg = {min(ctrl_margins.values()):.2f}")

@@ -17,6 +17,8 @@ C {ipin.sym} -200 160 0 0 {name=p9 lab=vbn_ref}
 C {ipin.sym} -200 180 0 0 {name=p10 lab=vbp_ref}
 C {iopin.sym} -200 200 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -200 220 0 0 {name=p12 lab=vss}
+T {vtri_sense and vlim_sense close the two loops outside the cell, so a testbench can break them; the core ties each to its output} -200 260 0 0 0.2 0.2 {}
+T {MLA and MLB run 0.4 and 2 source units per finger, 1.6 apart, and the two strings, together one stage unit of element, carry 4 units, so x meets b when gmL (R||Rtri) of the four-finger stage unit is 1.6} -200 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MLA
 W=125
 L=0.25

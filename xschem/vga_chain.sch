@@ -128,7 +128,7 @@ C {lab_pin.sym} 1740 100 0 0 {name=lX1_vbr sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 1780 -100 0 0 {name=lX1_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 100 0 0 {name=lX1_vss sig_type=std_logic lab=vss}
 T {stage 1, full size, sink also takes the 20 uA of each correction pin} 1700 110 0 0 0.2 0.2 {}
-C {vga_stage.sym} 2620 0 0 0 {name=X2 k=0.7 rlen=11.5 wtri=17 ltri=0.5 nsink=10}
+C {vga_stage.sym} 2620 0 0 0 {name=X2 k=0.7 rlen=11.5 wtri=17 ltri=0.55 nsink=10}
 C {lab_pin.sym} 2520 -40 0 0 {name=lX2_inp sig_type=std_logic lab=s1p}
 C {lab_pin.sym} 2520 -20 0 0 {name=lX2_inn sig_type=std_logic lab=s1n}
 C {lab_pin.sym} 2720 -40 2 0 {name=lX2_outp sig_type=std_logic lab=s2p}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 2580 100 0 0 {name=lX2_vbr sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 2620 -100 0 0 {name=lX2_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 100 0 0 {name=lX2_vss sig_type=std_logic lab=vss}
 T {stage 2, 0.7 of stage 1} 2540 110 0 0 0.2 0.2 {}
-C {vga_stage.sym} 3460 0 0 0 {name=X3 k=0.5 rlen=11.5 wtri=20 ltri=0.5 nsink=10}
+C {vga_stage.sym} 3460 0 0 0 {name=X3 k=0.5 rlen=11.5 wtri=20.5 ltri=0.6 nsink=10}
 C {lab_pin.sym} 3360 -40 0 0 {name=lX3_inp sig_type=std_logic lab=s2p}
 C {lab_pin.sym} 3360 -20 0 0 {name=lX3_inn sig_type=std_logic lab=s2n}
 C {lab_pin.sym} 3560 -40 2 0 {name=lX3_outp sig_type=std_logic lab=s3p}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 3420 100 0 0 {name=lX3_vbr sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 3460 -100 0 0 {name=lX3_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3460 100 0 0 {name=lX3_vss sig_type=std_logic lab=vss}
 T {stage 3, 0.5 of stage 1} 3380 110 0 0 0.2 0.2 {}
-C {vga_stage.sym} 4300 0 0 0 {name=X4 k=0.5 rlen=11.5 wtri=20 ltri=0.5 nsink=10}
+C {vga_stage.sym} 4300 0 0 0 {name=X4 k=0.5 rlen=11.5 wtri=20.5 ltri=0.6 nsink=10}
 C {lab_pin.sym} 4200 -40 0 0 {name=lX4_inp sig_type=std_logic lab=s3p}
 C {lab_pin.sym} 4200 -20 0 0 {name=lX4_inn sig_type=std_logic lab=s3n}
 C {lab_pin.sym} 4400 -40 2 0 {name=lX4_outp sig_type=std_logic lab=chp}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 4260 100 0 0 {name=lX4_vbr sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 4300 -100 0 0 {name=lX4_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4300 100 0 0 {name=lX4_vss sig_type=std_logic lab=vss}
 T {stage 4, as stage 3, drives the output stage} 4220 110 0 0 0.2 0.2 {}
-T {triodes 16 um per unit: vlim stays 0.19 V under vdd at ss -40 C 1.6 V with low resistors; stages 2 to 4 are wider (17, 20, 20) because their narrower fold and load fingers run denser} 1700 150 0 0 0.2 0.2 {}
+T {triodes 16/0.5 per unit: vlim stays 0.19 V under vdd at ss -40 C 1.6 V with low resistors; the smaller stages run denser load fingers, so their triodes are longer (0.55 and 0.6) and wider to track stage 1 and the replica over process and temperature} 1700 150 0 0 0.2 0.2 {}
 C {capa.sym} 5040 0 0 0 {name=C1 m=1 value=10f}
 C {lab_pin.sym} 5040 -30 0 0 {name=lW1_p sig_type=std_logic lab=s1p}
 C {lab_pin.sym} 5040 30 0 0 {name=lW1_m sig_type=std_logic lab=vss}

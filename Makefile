@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 BUILD := build
 
-cells := vga_chain vga_bias vga_dcoc vga_outbuf
+cells := vga_chain vga_bias vga_dcoc vga_outbuf vga_ctrl
 netlists := $(cells:%=$(BUILD)/xschem/%.spice)
 cosim := $(BUILD)/cosim/storvga_seq_cosim.so
 python := $(BUILD)/python.stamp

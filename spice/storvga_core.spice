@@ -2,9 +2,10 @@
 
 .subckt storvga_core inp inn outp outn vctrl iref bias_en fast1 fast2 fast3 fast4 mute vdd vss
 xbias iref bias_en vbn_gm vbp_gm vcp vbn_ref vbp_ref vdd vss vga_bias
-xchain inp inn mute corrp corrn vctrl chp chn vbn_gm vbp_gm vcp vbn_ref vbp_ref bias_en vdd vss vga_chain
+xchain inp inn mute corrp corrn vtri chp chn vbn_gm vbp_gm vcp vbn_ref vbp_ref bias_en vdd vss vga_chain
 xout chp chn outp outn vbn_ref bias_en vdd vss vga_outbuf
 xdcoc outp outn fast1 fast2 fast3 fast4 bias_en corrp corrn cmfb cmfb cms cms vbn_gm vbp_gm vbn_ref vdd vss vga_dcoc
+xctrl vctrl vtri vtri vlim vlim bias_en vbp_gm vcp vbn_ref vbp_ref vdd vss vga_ctrl
 
 * wire estimates
 cbias1 vbn_gm vss 100f
@@ -18,4 +19,5 @@ cchain1 chp vss 20f $ chain to output stage
 cchain2 chn vss 20f
 ccorr1 corrp vss 30f $ integrator to stage 1 load gates
 ccorr2 corrn vss 30f
+cvtri vtri vss 50f
 .ends storvga_core

@@ -67,3 +67,21 @@ for name in ("cmfb_normal", "cmfb_fast", "cms_normal", "cms_fast"):
 print(f"cmfb_stage1_pm_deg = {min(common_margins['cmfb_normal'], common_margins['cmfb_fast']):.2f}")
 print(f"cmfb_stage2_pm_deg = {min(common_margins['cms_normal'], common_margins['cms_fast']):.2f}")
 print(f"cmfb_pm_deg = {min(common_margins.values()):.2f}")
+
+# control loops: T = -v(out) / v(sense) with the test voltage between them
+ctrl_margins = {}
+for loop in ("buffer", "replica"):
+    paths = sorted(glob.glob(os.path.join(folder, f"ctrl_{loop}_*.txt")))
+    if len(paths) != 3:
+        sys.exit(f"expected three {loop} loop runs, found {len(paths)}")
+    margins = []
+    for path in paths:
+        frequency, (output, sense) = complex_columns(path, 2)
+        margin = phase_margin(frequency, -output / sense)
+        print(f"ctrl {loop} {os.path.basename(path)}: {margin:.2f} deg")
+        margins.append(margin)
+    if all(math.isinf(margin) for margin in margins):
+        sys.exit(f"the {loop} loop reaches a loop gain of one in no run, so its margin was not measured")
+    ctrl_margins[loop] = min(margins)
+    print(f"ctrl_{loop}_pm_deg = {ctrl_margins[loop]:.2f}")
+print(f"ctrl_pm_deg = {min(ctrl_margins.values()):.2f}")

@@ -1,9 +1,11 @@
 # run from the project root; writes build/layout/vga_chain.gds
 
-# triode of the gain element: width per finger at k = 1, length, fingers
-lassign {2.6 0.5 1} triode_w triode_l triode_fingers
-
 set stage_k {1 0.7 0.5 0.5}
+
+# triode of the gain element: width per unit of k, length, fingers
+set stage_triode_w {16 17 20.5 20.5}
+set stage_triode_l {0.5 0.55 0.6 0.6}
+set triode_fingers 4
 set stage_nsink {12 10 10 10}
 set rlen 11.5
 
@@ -313,7 +315,7 @@ proc pocket {name s vdd vdd_y} {
 # s is 1 for the top half and -1 for its mirror; returns the right edge
 proc half {i k nsink x0 s side} {
     global pmos pmos_lvt nmos nmos_lvt track y_nfet y_pfet y_sink y_vtri \
-        y_vbp y_vcp y_vbr y_vdd triode_w triode_l triode_fingers rlen dev
+        y_vbp y_vcp y_vbr y_vdd stage_triode_w stage_triode_l triode_fingers rlen dev
     set n [expr {$s * $y_nfet}]
     set p [expr {$s * $y_pfet}]
     foreach key {d g vss} {set tn($key) [expr {$n + $s * $track(nfet,$key)}]}
@@ -363,8 +365,9 @@ proc half {i k nsink x0 s side} {
     set x [expr {[mos x${i}_sink$side $nmos [expr {$nsink * $k}] 1 2 $x $n $s] + 0.7}]
     set wl [expr {12.5 * $k}]
     set x [expr {[mos x${i}_loada$side $nmos_lvt $wl 0.25 2 $x $n $s] + 3.1}]
-    set x [expr {[mos x${i}_tri$side $nmos [expr {$triode_w * $k}] $triode_l $triode_fingers \
-        $x $n $s] + 3.1}]
+    set triode_w [expr {[lindex $stage_triode_w [expr {$i - 1}]] * $k / $triode_fingers}]
+    set triode_l [lindex $stage_triode_l [expr {$i - 1}]]
+    set x [expr {[mos x${i}_tri$side $nmos $triode_w $triode_l $triode_fingers $x $n $s] + 3.1}]
     set x [mos x${i}_loadb$side $nmos_lvt $wl 0.25 2 $x $n $s]
     set right [expr {max($right, $x + 0.7)}]
 

@@ -342,12 +342,12 @@ T {as R1} 920 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 320 0 0 {name=M14
 W="'wtri*k'"
 L="'ltri'"
-nf=2
+nf=4
 mult=1
 ad="'0.5*(wtri*k)*0.29'"
-as="'1*(wtri*k)*0.29'"
-pd="'2*((wtri*k)/2+0.29)'"
-ps="'4*((wtri*k)/2+0.29)'"
+as="'0.75*(wtri*k)*0.29'"
+pd="'4*((wtri*k)/4+0.29)'"
+ps="'6*((wtri*k)/4+0.29)'"
 nrd=0
 nrs=0
 sa=0
@@ -361,16 +361,16 @@ C {lab_pin.sym} 1240 320 0 0 {name=lM14_G sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1280 350 2 0 {name=lM14_S sig_type=std_logic lab=gn}
 N 1280 320 1320 320 {lab=gn}
 C {lab_pin.sym} 1320 320 2 0 {name=lM14_B sig_type=std_logic lab=gn}
-T {triode in an isolated p-well on its source, so no body effect eats the overdrive at ss -40 C; two fingers to interleave with the load} 1340 360 0 0 0.2 0.2 {}
+T {triode in an isolated p-well on its source, so no body effect eats the overdrive at ss -40 C; four short fingers, so its deep n-well keeps clear of the pmos wells beside the load} 1340 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 320 0 0 {name=M15
 W="'wtri*k'"
 L="'ltri'"
-nf=2
+nf=4
 mult=1
 ad="'0.5*(wtri*k)*0.29'"
-as="'1*(wtri*k)*0.29'"
-pd="'2*((wtri*k)/2+0.29)'"
-ps="'4*((wtri*k)/2+0.29)'"
+as="'0.75*(wtri*k)*0.29'"
+pd="'4*((wtri*k)/4+0.29)'"
+ps="'6*((wtri*k)/4+0.29)'"
 nrd=0
 nrs=0
 sa=0

@@ -1,25 +1,14 @@
-storvga ac_gain: gain against vctrl, bandwidth and offset-loop corner
-.include $ROOT/spice/storvga_core.spice
+storvga ac_gain: gain against vctrl, bandwidth, offset-loop corner and the gain element at vctrl = vdd
+.include $ROOT/benches/fixtures/awake.spice
+.include $ROOT/benches/fixtures/core_top.spice
 
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
 
-vdd vdd 0 {vdd}
-vref vref 0 {vdd}
-iref vref iref 20u
-ven bias_en 0 {vdd}
-vfast fast 0 0
-vmute mute 0 0
-vc vctrl 0 0
+xdcoc outp outn fast fast fast fast bias_en corrp corrn cmfb cmfb cms cms vbn_gm vbp_gm vbn_ref vdd 0 vga_dcoc
+xctrl vctrl vtri vtri vlim vlim bias_en vbp_gm vcp vbn_ref vbp_ref vdd 0 vga_ctrl
 
-* 500 ohm per side from a 0.9 V common mode
 vsp sp 0 dc 0.9 ac 0.5
 vsn sn 0 dc 0.9 ac -0.5
-rsp sp inp 500
-rsn sn inn 500
-
-xdut inp inn outp outn vctrl iref bias_en fast fast fast fast mute vdd 0 storvga_core
-clp outp 0 0.5p
-cln outn 0 0.5p
 
 .control
 set num_threads=1
@@ -38,47 +27,44 @@ end
 let gain_min_db = gg
 echo gain_min_db = $&gain_min_db
 
-* triode overdrive at vctrl = vdd, stage 1
+* load gate and drain of every stage at vctrl = vdd, 1 MHz
+ac lin 1 1e6 1e6
+let gate = v(corrp) - v(corrn)
+let drain = v(xchain.x1.dp) - v(xchain.x1.dn)
+let gate_re = real(gate)
+let gate_im = imag(gate)
+let drain_re = real(drain)
+let drain_im = imag(drain)
+echo stage: 1 $&gate_re $&gate_im $&drain_re $&drain_im
+let gate = v(xchain.g2p) - v(xchain.g2n)
+let drain = v(xchain.x2.dp) - v(xchain.x2.dn)
+let gate_re = real(gate)
+let gate_im = imag(gate)
+let drain_re = real(drain)
+let drain_im = imag(drain)
+echo stage: 2 $&gate_re $&gate_im $&drain_re $&drain_im
+let gate = v(xchain.g3p) - v(xchain.g3n)
+let drain = v(xchain.x3.dp) - v(xchain.x3.dn)
+let gate_re = real(gate)
+let gate_im = imag(gate)
+let drain_re = real(drain)
+let drain_im = imag(drain)
+echo stage: 3 $&gate_re $&gate_im $&drain_re $&drain_im
+let gate = v(xchain.g4p) - v(xchain.g4n)
+let drain = v(xchain.x4.dp) - v(xchain.x4.dn)
+let gate_re = real(gate)
+let gate_im = imag(gate)
+let drain_re = real(drain)
+let drain_im = imag(drain)
+echo stage: 4 $&gate_re $&gate_im $&drain_re $&drain_im
 op
-let tri_vov = v(xdut.vtri) - v(xdut.corrp) - @m.xdut.xchain.x1.xm15.msky130_fd_pr__nfet_01v8[vth]
-echo triode_vov_v = $&tri_vov
-let rstage = @r.xdut.xchain.x1.xr2.rbody[resistance] + @r.xdut.xchain.x1.xr2.rhead[resistance]
-let rpar = 1 / (1 / rstage + @m.xdut.xchain.x1.xm15.msky130_fd_pr__nfet_01v8[gds])
-let loop_min = @m.xdut.xchain.x1.xm11.msky130_fd_pr__nfet_01v8_lvt[gm] * rpar
-echo stage1_gml_rpar_min = $&loop_min
-
-* load gm and gain element of both halves of every stage at vctrl = vdd
-let gmp = @m.xdut.xchain.x1.xm11.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gmn = @m.xdut.xchain.x1.xm10.msky130_fd_pr__nfet_01v8_lvt[gm]
-let relp = 1 / (1 / (@r.xdut.xchain.x1.xr2.rbody[resistance] + @r.xdut.xchain.x1.xr2.rhead[resistance]) + @m.xdut.xchain.x1.xm15.msky130_fd_pr__nfet_01v8[gds])
-let reln = 1 / (1 / (@r.xdut.xchain.x1.xr1.rbody[resistance] + @r.xdut.xchain.x1.xr1.rhead[resistance]) + @m.xdut.xchain.x1.xm14.msky130_fd_pr__nfet_01v8[gds])
-echo stage: 1 $&gmp $&gmn $&relp $&reln
-let gmp = @m.xdut.xchain.x2.xm11.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gmn = @m.xdut.xchain.x2.xm10.msky130_fd_pr__nfet_01v8_lvt[gm]
-let relp = 1 / (1 / (@r.xdut.xchain.x2.xr2.rbody[resistance] + @r.xdut.xchain.x2.xr2.rhead[resistance]) + @m.xdut.xchain.x2.xm15.msky130_fd_pr__nfet_01v8[gds])
-let reln = 1 / (1 / (@r.xdut.xchain.x2.xr1.rbody[resistance] + @r.xdut.xchain.x2.xr1.rhead[resistance]) + @m.xdut.xchain.x2.xm14.msky130_fd_pr__nfet_01v8[gds])
-echo stage: 2 $&gmp $&gmn $&relp $&reln
-let gmp = @m.xdut.xchain.x3.xm11.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gmn = @m.xdut.xchain.x3.xm10.msky130_fd_pr__nfet_01v8_lvt[gm]
-let relp = 1 / (1 / (@r.xdut.xchain.x3.xr2.rbody[resistance] + @r.xdut.xchain.x3.xr2.rhead[resistance]) + @m.xdut.xchain.x3.xm15.msky130_fd_pr__nfet_01v8[gds])
-let reln = 1 / (1 / (@r.xdut.xchain.x3.xr1.rbody[resistance] + @r.xdut.xchain.x3.xr1.rhead[resistance]) + @m.xdut.xchain.x3.xm14.msky130_fd_pr__nfet_01v8[gds])
-echo stage: 3 $&gmp $&gmn $&relp $&reln
-let gmp = @m.xdut.xchain.x4.xm11.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gmn = @m.xdut.xchain.x4.xm10.msky130_fd_pr__nfet_01v8_lvt[gm]
-let relp = 1 / (1 / (@r.xdut.xchain.x4.xr2.rbody[resistance] + @r.xdut.xchain.x4.xr2.rhead[resistance]) + @m.xdut.xchain.x4.xm15.msky130_fd_pr__nfet_01v8[gds])
-let reln = 1 / (1 / (@r.xdut.xchain.x4.xr1.rbody[resistance] + @r.xdut.xchain.x4.xr1.rhead[resistance]) + @m.xdut.xchain.x4.xm14.msky130_fd_pr__nfet_01v8[gds])
-echo stage: 4 $&gmp $&gmn $&relp $&reln
-let headroom = v(vdd) - v(xdut.vlim)
-echo vlim_v = $&v(xdut.vlim)
+let headroom = v(vdd) - v(vlim)
+echo vlim_v = $&v(vlim)
 echo vlim_headroom_v = $&headroom
 
 * maximum gain, whole band
 alter vc dc = 0
 op
-let gm1r = @m.xdut.xchain.x1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] * (@r.xdut.xchain.x1.xr2.rbody[resistance] + @r.xdut.xchain.x1.xr2.rhead[resistance])
-let gmlr = @m.xdut.xchain.x1.xm11.msky130_fd_pr__nfet_01v8_lvt[gm] * (@r.xdut.xchain.x1.xr2.rbody[resistance] + @r.xdut.xchain.x1.xr2.rhead[resistance])
-echo stage1_gm1_r = $&gm1r
-echo stage1_gml_r = $&gmlr
 ac dec 40 100 3e9
 let g = db(v(outp) - v(outn))
 wrdata response.txt g

@@ -1,25 +1,14 @@
 storvga noise: input-referred noise at maximum gain
+.include $ROOT/benches/fixtures/awake.spice
 .include $ROOT/spice/storvga_core.spice
-
-vdd vdd 0 {vdd}
-vref vref 0 {vdd}
-iref vref iref 20u
-ven bias_en 0 {vdd}
-vfast fast 0 0
-vmute mute 0 0
-vc vctrl 0 0
 
 * differential source, 500 ohm per side from 0.9 V
 vd vd 0 dc 0 ac 1
 ep sp cm vd 0 0.5
 en sn cm vd 0 -0.5
 vcm cm 0 0.9
-rsp sp inp 500
-rsn sn inn 500
 
 xdut inp inn outp outn vctrl iref bias_en fast fast fast fast mute vdd 0 storvga_core
-clp outp 0 0.5p
-cln outn 0 0.5p
 
 .control
 set num_threads=1

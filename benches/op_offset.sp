@@ -1,22 +1,11 @@
 storvga op_offset: residual output offset with mismatch, loop closed
+.include $ROOT/benches/fixtures/awake.spice
 .include $ROOT/spice/storvga_core.spice
-
-vdd vdd 0 {vdd}
-vref vref 0 {vdd}
-iref vref iref 20u
-ven bias_en 0 {vdd}
-vfast fast 0 0
-vmute mute 0 0
-vc vctrl 0 0
 
 vsp sp 0 0.9
 vsn sn 0 0.9
-rsp sp inp 500
-rsn sn inn 500
 
 xdut inp inn outp outn vctrl iref bias_en fast fast fast fast mute vdd 0 storvga_core
-clp outp 0 0.5p
-cln outn 0 0.5p
 
 .control
 set num_threads=1

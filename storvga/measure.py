@@ -26,12 +26,20 @@ def smallest_fall(gains_db):
     return float(np.min(gains[:-1] - gains[1:]))
 
 
-def stage_loop_gain(gm_p, gm_n, element_p, element_n):
-    """gmL (R||Rtri) of a stage for a differential signal: mean element over the mean 1/gmL of both halves."""
-    values = _finite("stage halves", [gm_p, gm_n, element_p, element_n])
-    if np.any(values <= 0):
-        raise MeasureError("load gm and element resistance must be positive")
-    return float((values[2] + values[3]) / (1 / values[0] + 1 / values[1]))
+def element_ratio(gate, drain):
+    """(vg - vd) / vg of a shunt-feedback load from its differential gate and drain voltages.
+
+    With the folded current entering the gate, this is (gmL + Gd) / (Ge + Gd), where Ge is the
+    element's conductance and Gd the drain's own; it reads gmL (R||Rtri) when Gd is small against
+    Ge, and exactly 1 where the stage gain crosses zero.
+    """
+    gate = complex(gate)
+    drain = complex(drain)
+    if not (np.isfinite(gate.real) and np.isfinite(gate.imag) and np.isfinite(drain.real) and np.isfinite(drain.imag)):
+        raise MeasureError("gate or drain voltage is not finite")
+    if abs(gate) == 0:
+        raise MeasureError("the gate carries no signal")
+    return float(((gate - drain) / gate).real)
 
 
 def farthest_from(values, target):

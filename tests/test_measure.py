@@ -6,13 +6,13 @@ import pytest
 from storvga.measure import (
     MeasureError,
     compression_point,
+    element_ratio,
     farthest_from,
     low_frequency_gain_db,
     margin_from_peaking,
     peaking_db,
     phase_margin,
     smallest_fall,
-    stage_loop_gain,
     tone_amplitude,
     window_mean,
     worst_against,
@@ -177,23 +177,21 @@ def test_low_frequency_gain_rejects_garbled_input():
         low_frequency_gain_db(frequency, np.full(frequency.shape, 100 + 0j), np.zeros(frequency.shape))
 
 
-def test_stage_loop_gain_of_equal_halves():
-    assert stage_loop_gain(2e-3, 2e-3, 800.0, 800.0) == pytest.approx(1.6)
+def test_element_ratio_of_a_known_load():
+    # gmL = 2 mS, element 800 ohm, drain conductance 0.1 mS, 1 uA into the gate
+    gm, element, drain_conductance = 2e-3, 1 / 800, 1e-4
+    gate = 1e-6 / gm
+    drain = gate * (element - gm) / (element + drain_conductance)
+    assert element_ratio(gate, drain) == pytest.approx((gm + drain_conductance) / (element + drain_conductance))
+    assert element_ratio(1.0, -0.6) == pytest.approx(1.6)
+    assert element_ratio(1.0, 0.2) == pytest.approx(0.8)
 
 
-def test_stage_loop_gain_uses_the_mean_of_1_over_gm():
-    # 1 and 3 mS average to 1.5 mS in 1/gm; the elements average to 1 kohm
-    assert stage_loop_gain(1e-3, 3e-3, 900.0, 1100.0) == pytest.approx(1.5)
-    assert stage_loop_gain(3e-3, 1e-3, 1100.0, 900.0) == pytest.approx(1.5)
-
-
-def test_stage_loop_gain_rejects_missing_or_garbled_halves():
+def test_element_ratio_rejects_missing_or_garbled_voltages():
     with pytest.raises(MeasureError):
-        stage_loop_gain(2e-3, float("nan"), 800.0, 800.0)
+        element_ratio(0.0, 0.1)
     with pytest.raises(MeasureError):
-        stage_loop_gain(2e-3, 2e-3, -800.0, 800.0)
-    with pytest.raises(MeasureError):
-        stage_loop_gain(0.0, 2e-3, 800.0, 800.0)
+        element_ratio(complex(float("nan"), 0), 0.1)
 
 
 def test_farthest_from_picks_either_side_in_any_order():

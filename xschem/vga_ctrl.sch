@@ -434,14 +434,14 @@ N 2120 320 2160 320 {lab=vss}
 C {lab_pin.sym} 2160 320 2 0 {name=lMON_B sig_type=std_logic lab=vss}
 T {second-stage sink, twice MB on b, so both stages keep one current ratio at every corner} 2180 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MT1
-W=2
+W=1
 L=2
 nf=1
 mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
 nrd=0
 nrs=0
 sa=0
@@ -455,7 +455,7 @@ C {lab_pin.sym} -20 480 0 0 {name=lMT1_G sig_type=std_logic lab=vbn_ref}
 C {lab_pin.sym} 20 510 2 0 {name=lMT1_S sig_type=std_logic lab=vss}
 N 20 480 60 480 {lab=vss}
 C {lab_pin.sym} 60 480 2 0 {name=lMT1_B sig_type=std_logic lab=vss}
-T {buffer tail, 5 uA} 80 520 0 0 0.2 0.2 {}
+T {buffer tail, 2.5 uA} 80 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 480 0 0 {name=M1
 W=4
 L=1
@@ -642,7 +642,7 @@ C {lab_pin.sym} 900 640 2 0 {name=lMN2_B sig_type=std_logic lab=vss}
 T {as MN1} 920 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 640 0 0 {name=MK
 W=1
-L=2
+L=4
 nf=1
 mult=1
 ad=0.29
@@ -662,7 +662,7 @@ C {lab_pin.sym} 1240 640 0 0 {name=lMK_G sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 1280 610 2 0 {name=lMK_S sig_type=std_logic lab=vdd}
 N 1280 640 1320 640 {lab=vdd}
 C {lab_pin.sym} 1320 640 2 0 {name=lMK_B sig_type=std_logic lab=vdd}
-T {1.2 uA into o1, so a starved pair at low vctrl leaves vtri at vss} 1340 680 0 0 0.2 0.2 {}
+T {0.6 uA into o1, so a starved pair at low vctrl leaves vtri at vss} 1340 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 640 0 0 {name=MPO
 W=80
 L=0.35

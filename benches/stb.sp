@@ -1,4 +1,4 @@
-storvga stb: loop gains of the offset loop, the common-mode loop and the control loops, stage peaking
+storvga stb: loop gains of the offset loop and the common-mode loop, stage peaking
 .include $ROOT/benches/fixtures/core_loops.spice
 
 vdd vdd 0 {vdd}

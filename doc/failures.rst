@@ -206,3 +206,96 @@ source and cascode to the pair, the input line no longer crosses the tail,
 and the PMOS track pitch went from 0.52 to 0.70 um, which gave 194.7 MHz. Most
 of what remains is source and drain metal and the wells of the cascodes and
 followers.
+
+Idle copies shorted the two-stage integrator
+--------------------------------------------
+
+With only their tails or gates switched off, the copy pairs of the fast groups
+left a subthreshold path between the two first-stage drains through their
+floating sources, and the normal-mode integrator gain fell to 8 V/V. Series
+NMOS drain switches, with gate pull-ups to vdd, isolate the groups that are
+off.
+
+Integrator first stage starved at ff 85 C
+-----------------------------------------
+
+The outputs sit at 0.34 V at ff 85 C and the lvt pair needs only 0.3 V, so a
+single-stage integrator left its drains under 0.1 V of room. With cascoded
+loads it could not reach the output range, and without them its gain stayed
+near 40 dB. A Miller second stage with a low-Vgs lvt device now holds the
+first-stage drains near 0.35 V.
+
+Narrow group resistors spoiled the mode step
+--------------------------------------------
+
+Degeneration resistors of the copy groups drawn at W = 0.35 um as R0/n had
+only a few um2 of area. Their 0.65% mismatch times 0.23 V gave a fast-mode
+sigma of 2.3 mV and a mode-step sigma of 2.1 mV. Drawn at 0.7 to 1.4 um wide,
+the mode-step sigma fell to about 1.2 mV.
+
+Miller zero flattened the fast loop gain
+----------------------------------------
+
+In fast mode the loop gain stayed at 1 to 2 from 4 to 150 MHz, so the loop had
+no clean crossing. A nulling resistor of about 1.5/gm2, with twice the
+second-stage current, brought that shelf below 0.45 and the fast-mode margin
+to 84 degrees.
+
+Integrator common mode sensed in the wrong place
+------------------------------------------------
+
+A weak-inversion common-mode sense of the integrator outputs was nonlinear
+for their +-0.2 V differential swing. The second stage's common mode is now
+sensed at the midpoint of the transconductor's degeneration resistor, and the
+first stage's at its own drains, which swing a few mV only. A common-mode
+amplifier with regular-Vt PMOS diode loads latched at ss -40 C while the
+transconductor was off; lvt diode loads fixed it. Fixed fractions of vdd, or
+drops from the constant-gm current, could not centre the integrator outputs
+at both ss 85 C and ff -40 C, so the reference is a resistor divider of about
+0.42 above a diode.
+
+Crossed-corner high-pass too high
+---------------------------------
+
+The loop corner reached 90 kHz at ss 85 C 1.6 V with low resistors and
+capacitors. Raising the pair degeneration from 2.0 to 2.2 Mohm brought it to
+84 kHz there and to 47 kHz at tt (ac_gain on the schematic chain).
+
+Replica ran denser than the stage
+---------------------------------
+
+The first replica in vga_ctrl used 4 um current-source fingers against the
+stage's 10 um ones, so it ran about 11% denser, and the stages settled at a
+gmL (R || Rtri) of 1.24 to 1.43 instead of 1.6. The replica sources and loads
+are now fingers of the stage's own devices. A second-stage amplifier in strong
+inversion ran out of headroom at ss -40 C and left the stages at 2.14, so it
+runs in weak inversion (64/2).
+
+Smaller stages did not track the replica
+----------------------------------------
+
+Stages 3 and 4 read 16% above stage 1, and the gap moved with process, because
+their narrower fold and load fingers run denser. Longer and wider triodes in
+the smaller stages (L = 0.55 um in stage 2, 0.6 um in stages 3 and 4) keep
+every stage within about 2% of stage 1 (3% at ff 85 C).
+
+Control buffer stability and reach
+----------------------------------
+
+A clamp that balanced a current ratio left vtri 37 mV under vlim at ss -40 C,
+because the NMOS buffer pair went into triode with vctrl at vdd. The output
+device now sources from the vlim net and the input stage is folded. The first
+buffer had about 0 degrees of margin (0.8 pF Miller, 2.5 uA output); a 10 uA
+output, an 80/0.35 output device and 2 pF with about 28 kohm give 94 degrees
+or more. Doubling the buffer tail to 5 uA later cut it to 29.8 degrees at
+ff -40 C with high resistors, so the tail stayed at 2.5 uA. With a starved
+input pair, fold mismatch held vtri near 0.55 V at vctrl = 0; larger fold
+devices fixed it.
+
+Triode deep n-well against the pmos wells
+-----------------------------------------
+
+With the wider triodes drawn in two fingers of up to 8 um, the deep n-well of
+the triode pocket came within 4.5 um of the pmos wells above it (nwell.7, eight
+errors in Magic's rules). Four fingers of up to 4 um keep the pocket low
+enough.

@@ -17,11 +17,12 @@ vsn sn 0 0.9
 rsp sp inp 500
 rsn sn inn 500
 
-xdut inp inn outp outn vctrl iref clk en clk_gated seq_bias_en seq_fast seq_mute seq_ready ready vdd 0 storvga
+xdut inp inn outp outn vctrl iref clk en clk_gated seq_bias_en seq_fast1 seq_fast2 seq_fast3 seq_fast4
++ seq_mute seq_ready ready vdd 0 storvga
 clp outp 0 0.5p
 cln outn 0 0.5p
 cready ready 0 50f
-xseq clk_gated rst_n en seq_bias_en seq_fast seq_mute seq_ready vdd 0 storvga_sequencer
+xseq clk_gated rst_n en seq_bias_en seq_fast1 seq_fast2 seq_fast3 seq_fast4 seq_mute seq_ready vdd 0 storvga_sequencer
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ sys.path.insert(0, os.getcwd())
 from storvga.measure import MeasureError
 
 # flops in the synthesised sequencer (Yosys, rtl/storvga_seq.sv)
-FLOPS = 11
+FLOPS = 14
 CELL = "sky130_fd_sc_hd__dfrtp_1"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 

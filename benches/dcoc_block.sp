@@ -14,6 +14,7 @@ vf1 fast1 0 0
 vf2 fast2 0 0
 vf3 fast3 0 0
 vf4 fast4 0 0
+vmute mute 0 0
 xbias iref bias_en vbn_gm vbp_gm vcp vbn_ref vbp_ref vdd 0 vga_bias
 
 * input offset: settled at zero, then steps of 10 mV and of the whole range
@@ -38,7 +39,7 @@ ron oen outn 100
 cop outp 0 0.5p
 con outn 0 0.5p
 
-xdut outp outn fast1 fast2 fast3 fast4 bias_en corrp corrn cmfb cmfb cms cms vbn_gm vbp_gm vbn_ref vddd 0 vga_dcoc
+xdut outp outn fast1 fast2 fast3 fast4 bias_en mute corrp corrn cmfb cmfb cms cms vbn_gm vbp_gm vbn_ref vddd 0 vga_dcoc
 
 .control
 set num_threads=1

@@ -1,8 +1,8 @@
 module storvga_seq #(
   parameter int GROUPS   = 4,
-  parameter int MUTE_END = 8,
+  parameter int MUTE_END = 6,
   // gated clock cycle at which each fast group drops out, group 1 first
-  parameter int GEAR_END [GROUPS] = '{16, 18, 21, 25},
+  parameter int GEAR_END [GROUPS] = '{12, 17, 21, 25},
   parameter int READY_AT = 27
 ) (
   input  logic              clk,

@@ -2,8 +2,8 @@ module storvga_seq #(
   parameter int GROUPS   = 4,
   parameter int MUTE_END = 6,
   // gated clock cycle at which each fast group drops out, group 1 first
-  parameter int GEAR_END [GROUPS] = '{12, 17, 21, 25},
-  parameter int READY_AT = 27
+  parameter int GEAR_END [GROUPS] = '{14, 19, 23, 26},
+  parameter int READY_AT = 28
 ) (
   input  logic              clk,
   input  logic              rst_n,

@@ -77,7 +77,7 @@ def runs(folder, bench, corners, params):
 
 def cell(values, limit):
     value = worst_against(values, *limit)
-    text = f"{value:.3g}"
+    text = f"{round(value, 4) + 0.0:.4g}"
     low, high = limit
     return text + " (misses)" if value < low or value > high else text
 
@@ -132,6 +132,7 @@ def main():
     figures = CROSSED if arguments.kind == "crossed" else WAKE
     title = arguments.kind + (" " + arguments.params.strip("_").replace("_", " = ") if arguments.params else "")
     text = table(arguments.runs, arguments.config, figures, arguments.params, title)
+    os.makedirs(os.path.dirname(arguments.output) or ".", exist_ok=True)
     with open(arguments.output, "w") as handle:
         handle.write(text)
 

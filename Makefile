@@ -57,9 +57,9 @@ crossed: all python
 	$(PYTHON) doc/tables.py crossed $(BUILD)/crossed/spec benches/crossed.toml doc/tables/crossed.rst
 
 wake-min: all python
-	-$(SIGNOFF) sim signoff/storvga.toml wake --at control=1 -j $(JOBS) --out $(BUILD)/wake_min
+	-$(SIGNOFF) sim benches/wake_min.toml wake --at control=1 -j $(JOBS) --out $(BUILD)/wake_min
 	$(PYTHON) doc/tables.py wake-min $(BUILD)/wake_min/spec signoff/storvga.limits.toml \
-		doc/tables/wake_min.rst --params _control_1
+		doc/tables/wake_min.rst --params _control_1.0
 
 plots: python
 	$(PYTHON) doc/plots.py all $(BUILD)/signoff/storvga/spec doc/figures

@@ -299,3 +299,55 @@ With the wider triodes drawn in two fingers of up to 8 um, the deep n-well of
 the triode pocket came within 4.5 um of the pmos wells above it (nwell.7, eight
 errors in Magic's rules). Four fingers of up to 4 um keep the pocket low
 enough.
+
+Offset loop drifts after the gears drop
+---------------------------------------
+
+With mismatch the wake deck read the output more than 10 mV away from its
+settled offset at 2 us in 15 of 25 runs over the five locked corners, at most
+33.1 mV (signoff run at commit f5b3bbd). At tt the fast loop has
+nulled the offset about 0.8 us after enable, and the output then drifts while
+the groups drop out and is still moving 2.5 us after enable. The integrator's
+differential output moves by a few mV only. The first-stage loads of the
+integrator share one gate net (cmfb), about 23 pF of gate on a diode that
+carries only the normal-mode current once the copies are off, so their common
+mode takes microseconds to settle. Until it has, the loads sink more than the
+remaining pair delivers, and the mismatch share of that excess, over the small
+gm of the degenerated normal pair, integrates into the output. At ss -40 C the
+fast loop has also not finished when the first group drops (20 to 105 mV at
+1 us after enable).
+
+The changes below were tried in scratch runs of the wake deck, on the
+schematic offset loop and the drawn chain, with the worst error against the
+settled offset 2 us after enable. None closed the row, which stays open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt 27 C 1.8 V
+     - ss -40 C 1.6 V
+   * - none (seeds 1 to 5)
+     - 22.4 mV
+     - 33.1 mV worst of the five locked corners, at ss 85 C (signoff run at
+       commit f5b3bbd)
+   * - mute without the diode connection of the first-stage drains
+       (seeds 1, 3, 4, 5)
+     - 78.1 mV
+     - not run
+   * - first-stage loads and diode a quarter as wide (tt seeds 1, 3, 4, 5,
+       ss seeds 1, 3, 4)
+     - 17.6 mV
+     - 25.1 mV
+   * - as above, smallest group one unit instead of three (tt seeds 3, 4,
+       ss seed 3)
+     - 17.9 mV
+     - 30.2 mV
+   * - the first cut's single-stage loop with its own wake table (fast to
+       cycle 22, mute to cycle 23), seeds 1, 3, 4, 5
+     - 2.5 mV
+     - 72.0 mV
+
+A cure needs a first stage whose load current does not change between modes,
+for example a fast integrator of its own that holds its state when the gears
+drop, so the normal integrator never sees a step in its common mode.

@@ -925,7 +925,7 @@ C {lab_pin.sym} 400 1120 0 0 {name=lRC_B sig_type=std_logic lab=vss}
 T {about 19 kohm, puts the compensation zero near the output pole} 500 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 1120 0 0 {name=RZ
 W=0.35
-L=30
+L=53
 mult=1
 model=res_high_po
 spiceprefix=X
@@ -933,27 +933,27 @@ spiceprefix=X
 C {lab_pin.sym} 840 1090 0 0 {name=lRZ_P sig_type=std_logic lab=o1}
 C {lab_pin.sym} 840 1150 0 0 {name=lRZ_M sig_type=std_logic lab=oz}
 C {lab_pin.sym} 820 1120 0 0 {name=lRZ_B sig_type=std_logic lab=vss}
-T {about 28 kohm, cancels the output-stage zero of CF} 920 1160 0 0 0.2 0.2 {}
+T {about 50 kohm, keeps the zero of the smaller CF near the output pole} 920 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1120 0 0 {name=CC
-W=32
-L=32
+W=16
+L=16
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
 C {lab_pin.sym} 1260 1090 0 0 {name=lCC_c0 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1260 1150 0 0 {name=lCC_c1 sig_type=std_logic lab=yz}
-T {2 pF, loop crossover near 1 MHz} 1340 1160 0 0 0.2 0.2 {}
+T {0.5 pF, so vlim slews to its limit within 0.3 us of the bias at ss -40 C} 1340 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1120 0 0 {name=CF
-W=32
-L=32
+W=24
+L=24
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
 C {lab_pin.sym} 1680 1090 0 0 {name=lCF_c0 sig_type=std_logic lab=oz}
 C {lab_pin.sym} 1680 1150 0 0 {name=lCF_c1 sig_type=std_logic lab=vtri}
-T {2 pF across the output stage, 60 deg or more with the triode gates as load} 1760 1160 0 0 0.2 0.2 {}
+T {1.15 pF across the output stage, so vtri slews about 1 V/us at ss -40 C} 1760 1160 0 0 0.2 0.2 {}
 C {capa.sym} 2100 1120 0 0 {name=C1 m=1 value=10f}
 C {lab_pin.sym} 2100 1090 0 0 {name=lW1_p sig_type=std_logic lab=x}
 C {lab_pin.sym} 2100 1150 0 0 {name=lW1_m sig_type=std_logic lab=vss}

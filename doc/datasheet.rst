@@ -5,13 +5,18 @@ storvga is a power-gated baseband variable-gain amplifier for the receive path
 of a low-power radio, in SKY130 for a 1.6 to 1.98 V supply and -40 to 85 C.
 Four DC-coupled modified Cherry-Hooper stages and a source-follower output
 stage carry the signal from the mixer to the ADC. A gm-C integrator senses the
-output pins and returns a correction current into the first stage. A
-sequencer releases the bias on enable, holds the offset loop in a fast-settle
-mode with the input muted, and then asserts ready.
+output pins and returns a correction current into the first stage. A replica
+loop limits the gate voltage of the gain-setting triodes, so the minimum gain
+holds over process, temperature and resistor corners. A sequencer releases the
+bias on enable, opens the input once the bias has settled, holds the offset
+loop in a fast-settle mode and drops its four groups of copies one at a time,
+and then asserts ready.
 
-Every figure in this document is a schematic simulation (junction areas and
-estimated wire loads, no layout), from the signoff run named with it. None is
-from an extracted layout or from the model, which do not exist yet.
+The gain chain (``vga_chain``) is drawn in Magic and every figure below that
+involves it comes from its extracted netlist. Bias, gain control, offset loop
+and output stage are simulated from their schematics with junction areas and
+estimated wire loads. Each table names the run that made its figures. None
+comes from the behavioural model, which does not exist yet.
 
 Ports
 -----
@@ -24,207 +29,144 @@ Ports
      - Direction
      - Description
    * - vdd, vss
-     - core
+     - storvga
      - supply
      - 1.6 to 1.98 V, one supply for analog and logic
    * - inp, inn
-     - storvga_core
+     - storvga
      - input
      - 0.9 V common mode, driven from 500 ohm per side
    * - outp, outn
-     - storvga_core
+     - storvga
      - output
-     - 0.5 pF per side, common mode 0.34 V (ff 85 C) to 0.56 V (ss -40 C),
-       from the operating point of the core in a scratch run of the same
-       netlists
+     - 0.5 pF per side, common mode 0.34 to 0.51 V at the crossed corners
+       (make crossed)
    * - vctrl
-     - storvga_core
+     - storvga
      - input
      - 0 V gives maximum gain, vdd gives minimum gain
    * - iref
-     - storvga_core
+     - storvga
      - input
      - 20 uA sunk into a diode-connected nfet, from outside the vdd budget
-   * - bias_en, fast, mute
-     - storvga_core
-     - input
-     - from the sequencer through kit buffers
    * - clk
      - storvga
      - input
      - 20 MHz, gated with en by a kit and2 before any flop
-   * - rst_n
-     - storvga
-     - input
-     - asynchronous reset, active low
    * - en
      - storvga
      - input
-     - asynchronous enable; low clears the sequencer at once
+     - enable, also gates the clock
+   * - clk_gated
+     - storvga
+     - output
+     - the gated clock, to the sequencer
+   * - seq_bias_en, seq_fast1 to seq_fast4, seq_mute, seq_ready
+     - storvga
+     - input
+     - sequencer outputs, buffered by kit cells inside the macro
    * - ready
      - storvga
      - output
-     - high once gain and offset have settled
+     - high once the loop is in normal mode
+   * - clk_gated, rst_n, en
+     - storvga_seq
+     - input
+     - rst_n is an asynchronous reset, active low; rst_n or en low clears
+       every flop at once
+   * - bias_en, fast[3:0], mute, ready
+     - storvga_seq
+     - output
+     - fast[0] drives seq_fast1, the largest group
 
 Wake sequence
 -------------
 
+The release of the clear passes a two-flop synchroniser. Cycle 0 is the first
+gated clock edge after it. The cycle counts are parameters of
+``storvga_seq`` (``MUTE_END``, ``GEAR_END`` and ``READY_AT``).
+
 .. list-table::
    :header-rows: 1
 
-   * - Gated clock cycle after en is synchronised
+   * - Gated clock cycle
      - bias_en
-     - fast
+     - fast1 to fast4
      - mute
      - ready
-   * - before
+   * - before en
      - 0
-     - 0
+     - 0000
      - 0
      - 0
    * - 0
      - 1
-     - 1
-     - 1
-     - 0
-   * - 22
+     - 1111
      - 1
      - 0
+   * - 6
      - 1
+     - 1111
+     - 0
+     - 0
+   * - 14
+     - 1
+     - 0111
+     - 0
+     - 0
+   * - 19
+     - 1
+     - 0011
+     - 0
      - 0
    * - 23
      - 1
+     - 0001
      - 0
      - 0
-     - 0
-   * - 24
+   * - 26
      - 1
+     - 0000
      - 0
+     - 0
+   * - 28
+     - 1
+     - 0000
      - 0
      - 1
-   * - en low
+   * - en or rst_n low
      - 0
-     - 0
+     - 0000
      - 0
      - 0
 
-The cycle counts are parameters of ``storvga_seq``. The release of the clear
-passes a two-flop synchroniser, so ready rises 1.33 us after en at 20 MHz.
+At 20 MHz ready rises @@READY@@ us after en. The mute opens about 0.5 us
+after en, after the bias has settled (bias_startup reads at most @@STARTUP@@). While the mute is closed the integrator's
+outputs are shorted, so every wake starts the loop from zero correction. Each
+gear step lasts about the time constant of the loop in that gear at the slow
+corner.
 
 Performance
 -----------
 
-All figures below are schematic simulations from ``signoff run
-signoff/storvga.toml`` at commit e75d02b, nominal devices unless seeds are
-named. Gains are differential, from the 500 ohm source to the 0.5 pF loads, at
-10 MHz.
+All figures in this section come from ``signoff run signoff/storvga.toml`` at
+commit @@COMMIT@@, with the chain extracted and nominal devices unless seeds
+are named. Gains are differential, from the 500 ohm source to the 0.5 pF
+loads, at 10 MHz.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Limit
      - tt 27 C 1.8 V
      - ss -40 C 1.6 V
      - ss 85 C 1.6 V
      - ff -40 C 1.98 V
      - ff 85 C 1.98 V
-   * - Maximum gain (dB)
-     - 43.3
-     - 41.7
-     - 43.1
-     - 41.8
-     - 43.1
-   * - Minimum gain (dB)
-     - -17.7
-     - -5.4
-     - 3.6
-     - -56.1
-     - -15.1
-   * - -3 dB bandwidth (MHz)
-     - 270
-     - 274
-     - 237
-     - 325
-     - 259
-   * - Offset-loop corner (kHz)
-     - 48.1
-     - 46.2
-     - 40.5
-     - 52.6
-     - 44.3
-   * - Input noise at 10 MHz (nV/rtHz)
-     - 10.2
-     - 9.3
-     - 12.2
-     - 8.5
-     - 10.5
-   * - Output 1 dB compression at 1.6 V (Vppd)
-     - 0.36
-     - 0.26
-     - 0.41
-     - 0.29
-     - 0.44
-   * - Wake offset error, worst of 5 seeds (mV)
-     - 2.0
-     - 8.9
-     - 3.0
-     - 1.7
-     - 5.1
-   * - Wake gain error, worst of 5 seeds (dB)
-     - 0.036
-     - 0.074
-     - 0.028
-     - 0.037
-     - 0.019
-   * - Bias start-up (ns)
-     - 270
-     - 377
-     - 291
-     - 243
-     - 407
-   * - Offset-loop margin (deg)
-     - 87.2
-     - 87.6
-     - 87.4
-     - 87.5
-     - 90.3
-   * - Integrator common-mode margin (deg)
-     - 61.0
-     - 63.9
-     - 61.8
-     - 59.6
-     - 56.7
-   * - Element-loop margin, stage 1, estimate (deg)
-     - 61.5
-     - 65.5
-     - 65.5
-     - 59.0
-     - 56.0
-   * - gmL (R || Rtri) of stage 1 at vctrl = vdd
-     - 1.68
-     - 1.83
-     - 2.21
-     - 1.22
-     - 1.86
+@@PERF@@
 
-Residual output offset at ss -40 C 1.6 V, loop closed, 50 seeds: 7.5 mV
-(|mean| + 3 sigma). Active power at tt, maximum gain, vdd pin and the 20 uA
-reference: 4.48 mW. Power-down current at tt with the clock running:
-0.0026 uA, and 0.35 uA at ff 85 C, both without the flops' leakage, which the
-power bench estimates at 0.00007 uA from the kit's Liberty. Ready rises
-1.33 us after en at every corner.
-
-Margins marked as estimates come from closed-loop peaking through the
-two-pole relation, which reads 65.5 deg for a response with no peaking. At
-ff -40 C the product gmL (R || Rtri) is 1.22 against the 1.3 that the plan
-asks for, so the stage gain at vctrl = vdd sits close to its zero crossing
-there (minimum gain -56 dB). The sweep stays monotonic at every corner.
-
-At ff 85 C the integrator's own gain falls, and the closed offset loop leaves
-19 dB of gain at DC (figure below), so a DC offset there is suppressed by only
-about 24 dB. The plan budgets 60 dB of integrator gain. The residual offset
-rows are taken at other corners (offset) or settle within their limit
-(wake_offset, 5.1 mV at ff 85 C).
+@@PERFNOTES@@
 
 .. image:: figures/gain_vctrl.png
 
@@ -235,6 +177,50 @@ rows are taken at other corners (offset) or settle within their limit
 The figures are drawn by ``doc/plots.py`` from the run folders of the signoff
 run named above.
 
+Offset loop and wake
+--------------------
+
+The rows below are the project's own, from the same signoff run. The offset
+loop holds the residual offset and the mode step at every corner with
+mismatch. It does not yet settle within 2 us of enable with mismatch, because
+the common mode of its first stage takes microseconds to settle once the fast
+groups drop out (the failure notes give the cause and three attempts). These
+rows, and the specification's wake offset row, stand open in
+``signoff/pending`` with the figures below.
+
+@@OWN@@
+
+Crossed corners
+---------------
+
+``make crossed`` runs the shortest bench of each block once, on nominal
+devices, at eight crossings of process, supply, temperature and passives that
+the specification's ranges allow. The figures are extracted for the chain and
+schematic for the other blocks. A figure outside a locked limit is marked.
+The offset-loop margin in fast mode falls to 28.9 deg at sf -40 C and 44.4 deg
+at ss -40 C with low passives, which stands in ``signoff/pending``. The
+residual offset reads 0 mV because these runs carry no mismatch.
+
+.. include:: tables/crossed.rst
+
+Minimum-gain wake
+-----------------
+
+``make wake-min`` runs the wake deck at vctrl = vdd at every locked corner,
+with five mismatch seeds and on nominal devices, and holds it to the wake
+limits of the specification, which are defined at maximum gain. A figure
+outside those limits is marked.
+
+.. include:: tables/wake_min.rst
+
+The table is from ``make wake-min`` at commit 9aa8497. On nominal devices the
+gain is within 0.57 dB of its settled value 2 us after en at every corner, and
+the offset within 0.001 mV. With mismatch the settled gain at vctrl = vdd
+spreads from -17.8 to -53.5 dB, because the offset loop pushes the first stage
+toward the zero crossing of its gain, and it is reached slowly, so the seeds
+read gain errors of 0.54 to 23.6 dB at 2 us. Their offset error stays within
+3 mV.
+
 Blocks
 ------
 
@@ -243,20 +229,20 @@ Gain stage (``vga_stage``)
    current through pfet_01v8_lvt cascodes into the gates of the
    nfet_01v8_lvt loads. Each fold source carries the whole tail, so a cascode
    never turns off under offset or large signals. The gain element joins load
-   drain and load gate: a res_high_po resistor (2.7 kohm at k = 1) in
-   parallel with an nfet_01v8 triode device (2.6 um by 0.5 um at k = 1) whose
-   body sits on its load-gate terminal in an isolated p-well. A sink at each
-   load gate removes the folded current. Its gate is driven by the element
-   loop, a PMOS differential pair that compares the averaged load gates with
-   the averaged load drains through 20 kohm resistors, so the element carries
-   no DC current at any vctrl. A 1 pF MIM capacitor sets that loop's dominant
-   pole. A pfet_01v8_lvt follower with its well on its source lifts the output
-   to the next input. Every device width and current scales with k.
+   drain and load gate: a res_high_po resistor in parallel with an nfet_01v8
+   triode device in four fingers, whose body sits on its load-gate terminal in
+   an isolated p-well. A sink at each load gate removes the folded current.
+   Its gate is driven by the element loop, which holds load gate and load
+   drain at the same DC level, so the element carries no DC current at any
+   vctrl. A pfet_01v8_lvt follower with its well on its source lifts the
+   output to the next input. Every device width and current scales with k.
 
 Gain chain (``vga_chain``)
    A transmission-gate mute across the stage 1 gates and four stages at
-   k = 1, 0.7, 0.5 and 0.5. The correction current of the offset loop enters
-   the stage 1 load gates.
+   k = 1, 0.7, 0.5 and 0.5, with triodes of 16, 17, 20.5 and 20.5 um per unit
+   k at L = 0.5, 0.55, 0.6 and 0.6 um. The correction current of the offset
+   loop enters the stage 1 load gates, and one net (vtri) drives every
+   triode gate.
 
 Bias (``vga_bias``)
    A 20 uA reference diode gives vbn_ref and vbp_ref. A beta-multiplier with
@@ -266,25 +252,50 @@ Bias (``vga_bias``)
    current is below 0.2 uA, and a replica sets the cascode gate vcp. In
    power-down every distribution gate is clamped.
 
+Gain control (``vga_ctrl``)
+   A replica of one stage unit (fold source, load, resistor and a string of
+   triodes built from the stage's own fingers) is held by an amplifier at
+   gmL (R || Rtri) = 1.6, and the amplifier's output is the limit vlim. A
+   folded buffer drives vtri to follow vctrl, from an output device that
+   sources from vlim, so vtri never passes the limit. At vctrl = vdd every
+   stage sits near gmL (R || Rtri) = 1.6, away from the zero crossing of its
+   gain, at every corner. The replica and the buffer are compensated with
+   0.5 pF and 1.15 pF, which lets vtri reach the limit about 1.7 us after en
+   at ss -40 C.
+
 Offset loop (``vga_dcoc``)
-   A PMOS pair degenerated by two res_high_po halves around one shared tail
-   integrates outp - outn on 10,000 um2 of MIM with a CMFB. In fast mode 49
-   copies of the pair join through switches at their gates and drains, so gm
-   and current rise fifty-fold with no capacitor switched. A degenerated PMOS
-   transconductor returns about 20 uA per pin into the stage 1 load gates.
-   In power-down the integrator outputs are tied together.
+   A two-stage Miller integrator. The first stage is a PMOS pair degenerated
+   by two 2.2 Mohm res_high_po halves around one tail, with four groups of
+   copies (29, 12, 5 and 3 units) that join through switches at their gates
+   and drains in fast mode, and shared cascoded NMOS loads with a
+   current-mode CMFB. A low-Vgs nfet_01v8_lvt second stage with 10 pF Miller
+   capacitors and nulling resistors drives a degenerated PMOS transconductor,
+   biased from the constant-gm core, which returns the correction current
+   into the stage 1 load gates. The second stage's common mode is sensed at
+   the midpoint of the transconductor's degeneration. While mute is high the
+   integrator outputs and first-stage drains are shorted.
 
 Output stage (``vga_outbuf``)
    nfet_01v8_lvt followers in isolated p-wells, 250 uA each, into 0.5 pF per
    side, pulled to vss in power-down.
 
 Sequencer (``storvga_seq``)
-   Eleven flops: a two-flop synchroniser for the release of the clear, a
-   5-bit cycle counter and the four outputs, all cleared at once when en or
+   Fourteen flops: a two-flop synchroniser for the release of the clear, a
+   5-bit cycle counter and seven outputs, all cleared at once when en or
    rst_n falls. It is co-simulated through d_cosim with Verilator; the
    synthesised netlist does not exist yet.
 
-Area
-----
+Layout and area
+---------------
 
-Not reported yet: no block is drawn.
+The chain is drawn by ``layout/vga_chain.tcl`` (``make layout``) with the
+kit's device generators. Every stage has an ABBA common-centroid input pair
+with dummies, loads and triodes interleaved, and the two halves mirrored about
+one axis. Triodes and followers sit in isolated p-wells inside deep n-well,
+with substrate and well ties. ``signoff run signoff/vga_chain.toml`` at commit
+@@COMMIT@@ passes DRC, LVS, extraction and the chain's own gain row
+(@@CHAINGAIN@@ extracted, at least 36 dB) and reports an area of
+32,540 um2. The other blocks are not drawn, and the area of the whole macro
+is not estimated yet.
+
+.. image:: figures/chain_layout.png

@@ -6,9 +6,14 @@ the specification, the locked limits and the plan. A second review worked two
 more cases through the plan by hand. The change of the stage made while
 building the first cut (the element loop and the triode in an isolated p-well)
 was reviewed again by a reviewer who had no part in it, with simulations of the
-schematic. Findings of all three are below, with the run that covers each.
-Figures are schematic simulations from signoff run at commit e75d02b unless
-another run is named, and each names its bench and corner.
+schematic. The first cut was then simulated beyond its locked conditions
+(mismatch at every corner, crossed corners, an offset at the source), the plan
+was changed, and the changed design was reviewed once more by a reviewer who
+had no part in it. Findings of all of these are below, with the run that
+covers each. The first three tables cite schematic simulations from signoff
+run at commit e75d02b unless another run is named. The last two cite
+@@RUN@@, with the chain extracted from its layout, unless another run is
+named.
 
 Plan review
 -----------
@@ -174,3 +179,194 @@ Review of the stage change
      - A common-mode test current at the stage 1 load gates, with the
        margin estimated from the peaking of the sink-gate response.
      - stb element_pm_deg, 56.0 to 65.5 deg over the five corners
+
+Simulation of the first cut
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - F1
+     - The offset loop ran out of correction range and DC gain away from
+       ss -40 C (op_offset, 100 seeds at tt: seed 10 at -167 mV).
+     - serious
+     - Two-stage Miller integrator (@@DCGAIN@@ of DC gain), transconductor on
+       the constant-gm core, range budgeted against the integrator swing.
+     - offset_corners (op_offset, 50 seeds at every corner): @@OFFC@@
+       against 30 mV
+   * - F2
+     - A mixer offset was not corrected at wake (187 mV at tt with 2 mV at
+       the source).
+     - serious
+     - The mute opens at cycle 6, once the bias has settled, so the fast loop
+       sees the mixer offset. The integrator is reset while muted.
+     - wake_offset_mixer: @@MIXER@@ against 10 mV, not met and pending (see
+       D3)
+   * - F3
+     - The 10 MHz tone locked to the clock hid the frozen sample.
+     - serious
+     - Own wake rows use a 0.25 mV tone at 2.0173 MHz, and each gear step
+       lasts about its gear's time constant (cycles 14, 19, 23 and 26).
+     - wake_offset_mixer and wake_offset_range, both pending
+   * - F4
+     - The mode step was -30.1 mV (3 sigma) against its 8 mV budget.
+     - serious
+     - Copy groups share the first-stage loads and are degenerated with
+       resistors of 0.7 to 1.4 um width. Budget 5 mV.
+     - mode_step (op_offset, 50 seeds at every corner): @@MODE@@ against
+       5 mV
+   * - F5
+     - The triode end point followed threshold and mobility, so a stage
+       inverted at ff -40 C 1.98 V with high resistors (gmL (R || Rtri) 0.86).
+     - serious
+     - vga_ctrl limits the triode gate with a replica at
+       gmL (R || Rtri) = 1.6 and drives vtri through a buffer. Triodes
+       widened to 16 to 20.5 um per unit.
+     - gain_window: @@GW@@ over the five corners; crossed corners 1.50 to
+       1.68 (make crossed); ctrl_stability @@CTRL@@
+   * - F6
+     - Gain had not settled at 2 us at minimum gain (ss -40 C, -2.3 to
+       -2.8 dB).
+     - moderate
+     - The replica loop held vlim near 0 V until about 1 us after enable and
+       the vtri buffer slewed at about 0.5 V/us, both onto 2 pF. Their
+       capacitors are now 0.5 pF and 1.15 pF. With mismatch the settled gain
+       at vctrl = vdd moves by up to 20 dB and is reached slowly (D4), which
+       is not mended.
+     - make wake-min on nominal devices: gain error 0.0008 to 0.57 dB and
+       offset error at most 0.001 mV over the five corners; with five seeds
+       the gain error is 0.54 to 23.6 dB and the offset error at most 2.98 mV
+   * - F7
+     - Maximum gain was 37.1 dB at ff 85 C 1.6 V with high resistors.
+     - moderate
+     - Not mended. The 38 dB target is not reached there.
+     - make crossed: gain_max_db 36.79 dB at ff_085C_1v60_rchigh, at least
+       38.16 dB elsewhere
+   * - F8
+     - Bias start-up left little room for an earlier mute release.
+     - moderate
+     - The mute opens at cycle 6, about 0.5 us after en.
+     - bias_startup: @@STARTUP@@; make crossed: up to 477 ns
+       (ss_085C_1v60_rclow), which leaves 23 ns (see D6)
+   * - F9
+     - The output common mode (0.34 to 0.56 V) limits swing.
+     - moderate
+     - None. The stretch row is printed only.
+     - p1db (stretch): @@P1DB@@
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - V1
+     - The correction range (6 sigma + 2 mV, about 28 mV at the input) did
+       not fit the integrator's swing.
+     - serious
+     - The transconductor's tail comes from the constant-gm core and its
+       outputs are referred to the transconductor's own common mode, not to
+       vdd.
+     - op_offset corr_share: @@SHARE@@ of the range in use at worst over 50
+       seeds; wake_offset_range: @@RANGE@@, pending (the range is held but
+       not acquired in time)
+   * - V2
+     - The fast window was too short for the whole range.
+     - serious
+     - The mute opens at cycle 6 and the groups drop from cycle 14. The whole
+       range still takes about 1.2 us to slew, so it is not fixed.
+     - wake_offset_range, pending
+   * - V3
+     - One-cycle gear steps left earlier frozen samples.
+     - moderate
+     - Steps of 5, 4 and 3 cycles, about each gear's time constant.
+     - wake_offset_mixer, pending (its miss comes from D3)
+   * - V4
+     - The wake budget did not close with an 8 mV mode step.
+     - moderate
+     - Mode step budgeted at 5 mV.
+     - mode_step met (@@MODE@@); the wake rows are pending (D3)
+
+Review of the changed design
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - D1
+     - The power bench drove one gear net, so three groups floated.
+     - serious
+     - The power bench wires all four gear nets. A test checks that every
+       deck wires the macro, the core and the sequencer with all their ports.
+     - tests/test_fixtures.py; power_active @@POWER@@
+   * - D2
+     - The whole range is held but not acquired within 2 us.
+     - serious
+     - Not fixed (see V2).
+     - wake_offset_range, pending
+   * - D3
+     - The integrator's common mode is still moving at 2 us, and with
+       mismatch the output drifts with it.
+     - serious
+     - Not fixed. Three attempts are recorded in the failure notes, the
+       cause is the first-stage load current changing fifty-fold between the
+       modes.
+     - wake_offset: @@WAKE@@ against 10 mV, pending
+   * - D4
+     - At vctrl = vdd the integrator winds up under mismatch and inverts
+       stage 1 (6 of 8 seeds at tt), and recovery after a gain step takes
+       39 us or more.
+     - serious
+     - Not fixed. A clamp on the integrator swing of about 0.55 V was
+       proposed and not built.
+     - make wake-min: the settled gain at vctrl = vdd is -16.4 to -32.7 dB
+       on nominal devices and -17.8 to -53.5 dB over five seeds, and the
+       seeds miss the 1 dB wake limit there (no row is defined at minimum
+       gain)
+   * - D5
+     - The fast-mode margin of the offset loop falls at crossed corners.
+     - serious
+     - Not fixed.
+     - make crossed: dcoc_pm_deg 28.9 deg at sf_m40C_1v60 and 44.4 deg at
+       ss_m40C_1v60_rclow, pending
+   * - D6
+     - The mute opens only 23 ns after the bias has settled at a crossed
+       corner.
+     - moderate
+     - None yet. The mute-release cycle is a parameter of the sequencer.
+     - make crossed: startup settle_ns up to 477 ns
+   * - D7
+     - A tone at 1 MHz leaves 16.7 mV frozen at 2 us.
+     - moderate
+     - None. The own rows use a tone near 2 MHz.
+     - not run as a row
+   * - D8
+     - Maximum gain at ff 85 C 1.6 V with high resistors falls under 36 dB
+       in one of 8 seeds.
+     - moderate
+     - None (see F7).
+     - make crossed on nominal devices: 36.79 dB
+   * - D9
+     - The deep n-well junction of the triode pockets is under-extracted by
+       about 10 fF per load gate.
+     - minor
+     - None. The bandwidth margin covers it.
+     - bandwidth: @@BW@@ extracted

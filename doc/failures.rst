@@ -351,3 +351,21 @@ settled offset 2 us after enable. None closed the row, which stays open.
 A cure needs a first stage whose load current does not change between modes,
 for example a fast integrator of its own that holds its state when the gears
 drop, so the normal integrator never sees a step in its common mode.
+
+Gain control too slow to wake
+-----------------------------
+
+At vctrl = vdd the wake deck on nominal devices read a gain 56.9 dB away from
+its settled value 2 us after enable at ss -40 C (make wake-min). A scratch run
+with vlim and vtri saved showed why. The replica amplifier's output is held at
+vdd in power-down, and it slewed onto its 2 pF Miller capacitor with the small
+first-stage current, so vlim stayed near 0 V until about 1 us after enable
+and reached its limit only at 1.8 us. The vtri buffer, with another 2 pF, then
+rose at about 0.5 V/us and was still 0.23 V short at 2 us. The replica's
+capacitor is now 0.5 pF and the buffer's 1.15 pF with a 50 kohm nulling
+resistor, so vlim settles about 0.9 us after enable and vtri about 1.7 us
+after enable, and the gain at 2 us is within about 0.5 dB of its settled value
+in the same scratch run. A buffer capacitor of 0.5 pF was faster still but
+left 31 degrees of margin at ff -40 C 1.98 V with high resistors, and 0.8 pF
+left 54 degrees there. With 1.15 pF the control loops keep 58 degrees or
+more at the locked and crossed corners (stb).

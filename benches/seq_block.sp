@@ -3,7 +3,7 @@
 .include fixtures/sequencer.spice
 
 .param ten=2.0337u
-.param tdis=3.7137u
+.param tdis=4.2137u
 
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
@@ -34,7 +34,7 @@ cready ready 0 50f
 
 .control
 set num_threads=1
-tran 0.1n 3.9u
+tran 0.1n 4.4u
 
 let supply = v(vdd)[0]
 let half = supply/2
@@ -90,10 +90,10 @@ meas tran fast4_held min v(fast4) from=$&tbias to=$&tgear
 meas tran normal_fast max any_fast from=$&tnormal to=$&t_dis
 meas tran bias_awake min v(bias_en) from=$&tbias to=$&t_dis
 meas tran ready_early max v(ready) from=$&t_en to=$&tnormal
-meas tran off_bias max v(bias_en) from=$&toff to=3.9u
-meas tran off_fast max any_fast from=$&toff to=3.9u
-meas tran off_mute max v(mute) from=$&toff to=3.9u
-meas tran off_ready max v(ready) from=$&toff to=3.9u
+meas tran off_bias max v(bias_en) from=$&toff to=4.4u
+meas tran off_fast max any_fast from=$&toff to=4.4u
+meas tran off_mute max v(mute) from=$&toff to=4.4u
+meas tran off_ready max v(ready) from=$&toff to=4.4u
 
 let errors = 0
 if pd_gated > low

@@ -140,8 +140,10 @@ gated clock edge after it. The cycle counts are parameters of
      - 0
      - 0
 
-At 20 MHz ready rises @@READY@@ us after en. The mute opens about 0.5 us
-after en, after the bias has settled (bias_startup reads at most @@STARTUP@@). While the mute is closed the integrator's
+At 20 MHz ready rises @@READY@@ us after en. The mute opens at cycle 6,
+about 0.3 us after bias_en, which is before the bias has fully settled
+(bias_startup reads up to @@STARTUP@@ from bias_en). While the mute is closed
+the integrator's
 outputs are shorted, so every wake starts the loop from zero correction. Each
 gear step lasts about the time constant of the loop in that gear at the slow
 corner.

@@ -251,9 +251,11 @@ Simulation of the first cut
    * - F8
      - Bias start-up left little room for an earlier mute release.
      - moderate
-     - The mute opens at cycle 6, about 0.5 us after en.
+     - The mute opens at cycle 6, about 0.3 us after bias_en, before the
+       bias has settled at any corner (see D6). The fast groups stay on for
+       a further 0.4 us or more.
      - bias_startup: @@STARTUP@@; make crossed: up to 477 ns
-       (ss_085C_1v60_rclow), which leaves 23 ns (see D6)
+       (ss_085C_1v60_rclow)
    * - F9
      - The output common mode (0.34 to 0.56 V) limits swing.
      - moderate
@@ -348,10 +350,11 @@ Review of the changed design
      - make crossed: dcoc_pm_deg 28.9 deg at sf_m40C_1v60 and 44.4 deg at
        ss_m40C_1v60_rclow, pending
    * - D6
-     - The mute opens only 23 ns after the bias has settled at a crossed
-       corner.
+     - The mute opens about 0.3 us after bias_en, while the bias is still
+       settling (up to 477 ns at a crossed corner).
      - moderate
-     - None yet. The mute-release cycle is a parameter of the sequencer.
+     - None yet. The mute-release cycle is a parameter of the sequencer, and
+       a later release shortens the fast window.
      - make crossed: startup settle_ns up to 477 ns
    * - D7
      - A tone at 1 MHz leaves 16.7 mV frozen at 2 us.

@@ -1,10 +1,8 @@
 module storvga_seq #(
   parameter int GROUPS   = 4,
   parameter int MUTE_END = 6,
-  // gated clock cycle at which each fast group drops out, group 1 first. The drops
-  // start late because the integrator common mode needs about 1 us after mute to settle.
-  // READY_AT stays two cycles after the last drop and at 30 or below, as the sequencer
-  // bench expects.
+  // gated clock cycle at which each fast group drops out, group 1 first; the drops
+  // start late because the integrator common mode needs about 1 us after mute to settle
   parameter int GEAR_END [GROUPS] = '{21, 24, 26, 28},
   parameter int READY_AT = 30
 ) (

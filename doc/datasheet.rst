@@ -109,27 +109,27 @@ gated clock edge after it. The cycle counts are parameters of
      - 1111
      - 0
      - 0
-   * - 14
+   * - 21
      - 1
      - 0111
      - 0
      - 0
-   * - 19
+   * - 24
      - 1
      - 0011
      - 0
      - 0
-   * - 23
+   * - 26
      - 1
      - 0001
      - 0
      - 0
-   * - 26
+   * - 28
      - 1
      - 0000
      - 0
      - 0
-   * - 28
+   * - 30
      - 1
      - 0000
      - 0
@@ -144,9 +144,9 @@ At 20 MHz ready rises @@READY@@ us after en. The mute opens at cycle 6,
 about 0.3 us after bias_en, which is before the bias has fully settled
 (bias_startup reads up to @@STARTUP@@ from bias_en). While the mute is closed
 the integrator's
-outputs are shorted, so every wake starts the loop from zero correction. Each
-gear step lasts about the time constant of the loop in that gear at the slow
-corner.
+outputs are shorted, so every wake starts the loop from zero correction. The groups drop only once the integrator's common mode has
+settled, about 1 us after the mute opens, and as each falls a small capacitor
+from its gear net takes the first-stage load gates down by that gear's share.
 
 Performance
 -----------
@@ -184,11 +184,11 @@ Offset loop and wake
 
 The rows below are the project's own, from the same signoff run. The offset
 loop holds the residual offset and the mode step at every corner with
-mismatch. It does not yet settle within 2 us of enable with mismatch, because
-the common mode of its first stage takes microseconds to settle once the fast
-groups drop out (the failure notes give the cause and three attempts). These
-rows, and the specification's wake offset row, stand open in
-``signoff/pending`` with the figures below.
+mismatch, and with the load-gate kick and the later gear drops it meets the
+specification's wake offset at every corner. With 2 mV at the source it
+misses 10 mV at the slow corners, and it cannot slew the whole correction
+range within the wake. Both rows stand open in ``signoff/pending`` with the
+figures below.
 
 @@OWN@@
 
@@ -199,8 +199,9 @@ Crossed corners
 devices, at eight crossings of process, supply, temperature and passives that
 the specification's ranges allow. The figures are extracted for the chain and
 schematic for the other blocks. A figure outside a locked limit is marked.
-The offset-loop margin in fast mode falls to 28.9 deg at sf -40 C and 44.4 deg
-at ss -40 C with low passives, which stands in ``signoff/pending``. The
+At sf -40 C 1.6 V the offset loop keeps 31.7 deg of margin and its
+common-mode loop 44.0 deg, under the 45 deg of the stability rows, which stands
+in ``signoff/pending``. The
 residual offset reads 0 mV because these runs carry no mismatch.
 
 .. include:: tables/crossed.rst
@@ -275,7 +276,11 @@ Offset loop (``vga_dcoc``)
    biased from the constant-gm core, which returns the correction current
    into the stage 1 load gates. The second stage's common mode is sensed at
    the midpoint of the transconductor's degeneration. While mute is high the
-   integrator outputs and first-stage drains are shorted.
+   integrator outputs and first-stage drains are shorted. A MIM capacitor of
+   0.2 to 0.32 pF from each gear net to the load gates moves them by that
+   gear's share of the common-mode step when the gear falls, because the load
+   diode alone carries too little current in normal mode to settle them
+   within the wake.
 
 Output stage (``vga_outbuf``)
    nfet_01v8_lvt followers in isolated p-wells, 250 uA each, into 0.5 pF per

@@ -206,13 +206,11 @@ Simulation of the first cut
      - serious
      - The mute opens at cycle 6, once the bias has settled, so the fast loop
        sees the mixer offset. The integrator is reset while muted.
-     - wake_offset_mixer: @@MIXER@@ against 10 mV, not met and pending (see
-       D3)
+     - wake_offset_mixer: @@MIXER@@ against 10 mV, not met and pending
    * - F3
      - The 10 MHz tone locked to the clock hid the frozen sample.
      - serious
-     - Own wake rows use a 0.25 mV tone at 2.0173 MHz, and each gear step
-       lasts about its gear's time constant (cycles 14, 19, 23 and 26).
+     - Own wake rows use a 0.25 mV tone at 2.0173 MHz.
      - wake_offset_mixer and wake_offset_range, both pending
    * - F4
      - The mode step was -30.1 mV (3 sigma) against its 8 mV budget.
@@ -293,13 +291,16 @@ Review of the changed plan
    * - V3
      - One-cycle gear steps left earlier frozen samples.
      - moderate
-     - Steps of 5, 4 and 3 cycles, about each gear's time constant.
-     - wake_offset_mixer, pending (its miss comes from D3)
+     - Steps of 3, 2 and 2 cycles. Longer steps (5, 4 and 3 cycles from
+       cycle 14) left the integrator's common mode unsettled (D3), so the
+       frozen tone is not budgeted step by step.
+     - wake_offset_mixer, pending
    * - V4
      - The wake budget did not close with an 8 mV mode step.
      - moderate
      - Mode step budgeted at 5 mV.
-     - mode_step met (@@MODE@@); the wake rows are pending (D3)
+     - mode_step met (@@MODE@@); wake_offset met (@@WAKE@@); wake_offset_mixer
+       pending
 
 Review of the changed design
 ----------------------------
@@ -328,10 +329,11 @@ Review of the changed design
      - The integrator's common mode is still moving at 2 us, and with
        mismatch the output drifts with it.
      - serious
-     - Not fixed. Three attempts are recorded in the failure notes, the
-       cause is the first-stage load current changing fifty-fold between the
-       modes.
-     - wake_offset: @@WAKE@@ against 10 mV, pending
+     - A MIM capacitor from each gear net to the first-stage load gates
+       moves them by the gear's step as it falls, the second-stage
+       common-mode tail is three times wider, and the groups drop at cycles
+       21, 24, 26 and 28. The attempts before this are in the failure notes.
+     - wake_offset: @@WAKE@@ against 10 mV
    * - D4
      - At vctrl = vdd the integrator winds up under mismatch and inverts
        stage 1 (6 of 8 seeds at tt), and recovery after a gain step takes
@@ -347,8 +349,8 @@ Review of the changed design
      - The fast-mode margin of the offset loop falls at crossed corners.
      - serious
      - Not fixed.
-     - make crossed: dcoc_pm_deg 28.9 deg at sf_m40C_1v60 and 44.4 deg at
-       ss_m40C_1v60_rclow, pending
+     - make crossed: dcoc_pm_deg 31.7 deg and cmfb_pm_deg 44.0 deg at
+       sf_m40C_1v60, pending
    * - D6
      - The mute opens about 0.3 us after bias_en, while the bias is still
        settling (up to 477 ns at a crossed corner).

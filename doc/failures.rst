@@ -319,38 +319,51 @@ fast loop has also not finished when the first group drops (20 to 105 mV at
 
 The changes below were tried in scratch runs of the wake deck, on the
 schematic offset loop and the drawn chain, with the worst error against the
-settled offset 2 us after enable. None closed the row, which stays open.
+settled offset 2 us after enable. Seeds are ngspice seeds of the scratch
+decks, and gear times were forced where the sequencer was not yet changed.
 
 .. list-table::
    :header-rows: 1
 
    * - Change
-     - tt 27 C 1.8 V
-     - ss -40 C 1.6 V
-   * - none (seeds 1 to 5)
-     - 22.4 mV
-     - 33.1 mV worst of the five locked corners, at ss 85 C (signoff run at
-       commit f5b3bbd)
+     - Seeds and worst error
+   * - none
+     - tt seeds 1 to 5: 22.4 mV; 33.1 mV at ss 85 C over the five locked
+       corners (signoff run at commit f5b3bbd)
    * - mute without the diode connection of the first-stage drains
-       (seeds 1, 3, 4, 5)
-     - 78.1 mV
-     - not run
-   * - first-stage loads and diode a quarter as wide (tt seeds 1, 3, 4, 5,
-       ss seeds 1, 3, 4)
-     - 17.6 mV
-     - 25.1 mV
-   * - as above, smallest group one unit instead of three (tt seeds 3, 4,
-       ss seed 3)
-     - 17.9 mV
-     - 30.2 mV
+     - tt seeds 1, 3, 4, 5: 78.1 mV
+   * - first-stage loads and diode a quarter as wide
+     - tt seeds 1, 3, 4, 5: 17.6 mV; ss -40 C seeds 1, 3, 4: 25.1 mV
+   * - as above, smallest group one unit instead of three
+     - tt seeds 3, 4: 17.9 mV; ss -40 C seed 3: 30.2 mV
    * - the first cut's single-stage loop with its own wake table (fast to
-       cycle 22, mute to cycle 23), seeds 1, 3, 4, 5
-     - 2.5 mV
-     - 72.0 mV
+       cycle 22, mute to cycle 23)
+     - tt seeds 1, 3, 4, 5: 2.5 mV; ss -40 C: 72.0 mV
+   * - 20 kohm from the load gates to vss and a 49 uA common-mode amplifier
+     - tt seeds 3, 4: 23.6 mV; ss -40 C seeds 3, 4: 30.0 mV
+   * - kick capacitors from each gear net to the load gates
+     - tt seeds 3, 4: 13.8 mV; ss -40 C seeds 3, 4: 11.8 mV
+   * - kick capacitors, gears dropped at 1.4 to 1.8 us
+     - tt seeds 3, 4: 10.5 mV; ss 85 C seed 4: 15.1 mV
+   * - as above, second-stage common-mode tail three times wider
+     - tt seed 4: 5.2 mV; ss 85 C seed 4: 8.1 mV
 
-A cure needs a first stage whose load current does not change between modes,
-for example a fast integrator of its own that holds its state when the gears
-drop, so the normal integrator never sees a step in its common mode.
+The second cause was the integrator's own common mode. Its outputs start
+from 0 V at every wake, and the second stage's common-mode amplifier ran out
+of tail current, so they were still 0.2 V short of their settled level when
+the groups dropped. The Miller capacitors then make that common mode slow,
+and mismatch turns its motion into a differential error. The output moves by
+about 8 mV per mV of integrator differential output, so a few fC are enough.
+
+Fix: four MIM capacitors of 0.2 to 0.32 pF from the gear nets to the load
+gates take the gates down by about each gear's step when the gear falls,
+which the diode alone would take microseconds to do. The second-stage
+common-mode tail is three times wider, so the integrator common mode settles
+during the fast window, and the groups drop later (cycles 21, 24, 26 and 28,
+ready at 30) so the slow corners finish acquiring first. The wake offset is
+then @@WAKEFIX@@ against 10 mV. The error with 2 mV at the source is not
+closed at the slow corners (@@MIXERFIX@@), and its cause has not been traced
+yet.
 
 Gain control too slow to wake
 -----------------------------

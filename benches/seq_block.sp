@@ -23,10 +23,10 @@ xfast4 seq_fast4 0 0 vdd vdd fast4 sky130_fd_sc_hd__buf_2
 xmute seq_mute 0 0 vdd vdd mute sky130_fd_sc_hd__buf_2
 xready seq_ready 0 0 vdd vdd ready sky130_fd_sc_hd__buf_2
 cbias_en bias_en 0 400f
-cfast1 fast1 0 250f
-cfast2 fast2 0 250f
-cfast3 fast3 0 250f
-cfast4 fast4 0 250f
+cfast1 fast1 0 300f
+cfast2 fast2 0 300f
+cfast3 fast3 0 300f
+cfast4 fast4 0 450f
 cmute mute 0 150f
 cready ready 0 50f
 

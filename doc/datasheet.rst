@@ -8,9 +8,9 @@ stage carry the signal from the mixer to the ADC. A gm-C integrator senses the
 output pins and returns a correction current into the first stage. A replica
 loop limits the gate voltage of the gain-setting triodes, so the minimum gain
 holds over process, temperature and resistor corners. A sequencer releases the
-bias on enable, opens the input once the bias has settled, holds the offset
-loop in a fast-settle mode and drops its four groups of copies one at a time,
-and then asserts ready.
+bias on enable, opens the input 0.3 us later, holds the offset loop in a
+fast-settle mode and drops its four groups of copies one at a time, and then
+asserts ready.
 
 The gain chain (``vga_chain``) is drawn in Magic and every figure below that
 involves it comes from its extracted netlist. Bias, gain control, offset loop
@@ -140,19 +140,19 @@ gated clock edge after it. The cycle counts are parameters of
      - 0
      - 0
 
-At 20 MHz ready rises @@READY@@ us after en. The mute opens at cycle 6,
-about 0.3 us after bias_en, which is before the bias has fully settled
-(bias_startup reads up to @@STARTUP@@ from bias_en). While the mute is closed
-the integrator's
-outputs are shorted, so every wake starts the loop from zero correction. The groups drop only once the integrator's common mode has
-settled, about 1 us after the mute opens, and as each falls a small capacitor
-from its gear net takes the first-stage load gates down by that gear's share.
+At 20 MHz ready rises 1.63 us after en. The mute opens at cycle 6, about
+0.3 us after bias_en, which is before the bias has fully settled (bias_startup
+reads up to 407 ns from bias_en). While the mute is closed the integrator's
+outputs are shorted, so every wake starts the loop from zero correction. The
+groups drop only once the integrator's common mode has settled, about 1 us
+after the mute opens, and as each falls a small capacitor from its gear net
+takes the first-stage load gates down by that gear's share.
 
 Performance
 -----------
 
 All figures in this section come from ``signoff run signoff/storvga.toml`` at
-commit @@COMMIT@@, with the chain extracted and nominal devices unless seeds
+commit 3ee87c3, with the chain extracted and nominal devices unless seeds
 are named. Gains are differential, from the 500 ohm source to the 0.5 pF
 loads, at 10 MHz.
 
@@ -166,9 +166,153 @@ loads, at 10 MHz.
      - ss 85 C 1.6 V
      - ff -40 C 1.98 V
      - ff 85 C 1.98 V
-@@PERF@@
+   * - Maximum gain (dB)
+     - >= 36
+     - 43.0
+     - 41.1
+     - 42.8
+     - 41.6
+     - 42.8
+   * - Minimum gain (dB)
+     - <= 6
+     - -24.7
+     - -16.4
+     - -22.8
+     - -26.7
+     - -32.7
+   * - Smallest step of the 25-point control sweep (dB)
+     - >= -0.01
+     - -0.0002
+     - -0.0009
+     - -0.0001
+     - -0.0002
+     - 0.0000
+   * - -3 dB bandwidth (MHz)
+     - >= 120
+     - 183
+     - 180
+     - 160
+     - 221
+     - 184
+   * - Offset-loop corner (kHz)
+     - <= 100
+     - 44.4
+     - 29.5
+     - 34.4
+     - 50.4
+     - 50.2
+   * - Input noise at 10 MHz (nV/rtHz)
+     - <= 15
+     - 10.8
+     - 9.9
+     - 12.8
+     - 9.1
+     - 11.1
+   * - gmL (R || Rtri) of the worst stage at vctrl = vdd
+     - 1.3 to 1.9
+     - 1.55
+     - 1.65
+     - 1.57
+     - 1.53
+     - 1.49
+   * - Residual offset, 50 seeds, abs(mean) + 3 sigma (mV)
+     - <= 30
+     - 6.34
+     - 6.16
+     - 5.61
+     - 7.45
+     - 6.39
+   * - Mode step, 50 seeds, abs(mean) + 3 sigma (mV)
+     - <= 5
+     - 3.47
+     - 3.38
+     - 3.38
+     - 3.74
+     - 3.61
+   * - Integrator DC gain (dB)
+     - 
+     - 73.4
+     - 72.8
+     - 71.7
+     - 74.6
+     - 64.1
+   * - Wake gain error, worst of 5 seeds (dB)
+     - <= 1
+     - 0.097
+     - 0.364
+     - 0.152
+     - 0.075
+     - 0.250
+   * - Wake offset error, worst of 5 seeds (mV)
+     - <= 10
+     - 6.29
+     - 3.05
+     - 8.63
+     - 6.74
+     - 4.98
+   * - Gain after ready, whole macro (dB)
+     - >= 36
+     - 43.0
+     - 40.8
+     - 42.7
+     - 41.5
+     - 42.9
+   * - Bias start-up (ns)
+     - <= 500
+     - 270
+     - 377
+     - 291
+     - 243
+     - 407
+   * - Stage margin, estimate (deg)
+     - >= 45
+     - 65.5
+     - 65.5
+     - 65.5
+     - 65.5
+     - 65.5
+   * - Offset-loop margin (deg)
+     - >= 45
+     - 68.0
+     - 52.7
+     - 62.5
+     - 71.8
+     - 72.4
+   * - Integrator common-mode margin (deg)
+     - >= 45
+     - 58.2
+     - 47.0
+     - 55.2
+     - 59.5
+     - 61.2
+   * - Gain-control margin (deg)
+     - >= 45
+     - 65.0
+     - 65.7
+     - 69.3
+     - 59.4
+     - 67.0
+   * - Output 1 dB compression at 1.6 V (Vppd, stretch)
+     - >= 0.4
+     - 0.36
+     - 0.25
+     - 0.40
+     - 0.28
+     - 0.44
 
-@@PERFNOTES@@
+The residual offset at ss -40 C 1.6 V is the specification's offset row,
+and the same 50 seeds are run at every corner for the project's own row.
+Active power at tt, maximum gain, vdd pin and the 20 uA reference: 6.37 mW.
+Power-down current with the clock running: 0.0023 uA at tt and 0.25 uA at
+ff 85 C (stretch), both without the flops' leakage, which the power bench
+estimates from the kit's Liberty. Ready rises 1.63 us after en at every
+corner. Compression misses the 0.4 Vppd stretch row at three corners, because
+the followers' output common mode (0.34 to 0.51 V at the crossed corners)
+leaves little room below it. Stage margins marked as estimates come
+from closed-loop peaking through the two-pole relation, which reads 65.5 deg
+for a response with no peaking. The operating point of the noise deck at
+ff -40 C converged only through ngspice's transient fallback, which the
+sign-off prints as a note. That figure (9.1 nV/rtHz) sits with the others.
 
 .. image:: figures/gain_vctrl.png
 
@@ -190,19 +334,60 @@ misses 10 mV at the slow corners, and it cannot slew the whole correction
 range within the wake. Both rows stand open in ``signoff/pending`` with the
 figures below.
 
-@@OWN@@
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst
+     - Status
+   * - offset_corners
+     - residual offset, 50 seeds at every corner
+     - within 30 mV
+     - 7.45 mV at ff_m40C_1v98
+     - met
+   * - mode_step
+     - normal less fast-mode offset, 50 seeds at every corner
+     - within 5 mV
+     - 3.74 mV at ff_m40C_1v98
+     - met
+   * - gain_window
+     - gmL (R || Rtri) of the worst stage at vctrl = vdd
+     - 1.3 to 1.9
+     - 1.49 to 1.65
+     - met
+   * - ctrl_stability
+     - replica loop and vtri buffer margin
+     - >= 45 deg
+     - 59.4 deg at ff_m40C_1v98
+     - met
+   * - wake_offset_mixer
+     - wake offset error, 2 mV and a 0.25 mV tone at 2.0173 MHz at the source, 5 seeds at every corner
+     - <= 10 mV
+     - 14.97 mV at ss_m40C_1v60, 2 of 25 runs outside (11.1 mV at ss_085C_1v60)
+     - open
+   * - wake_offset_range
+     - wake offset error, 28 mV of either sign at the source, nominal devices
+     - <= 10 mV
+     - 303.9 mV at ff_085C_1v98, every run outside
+     - open
 
 Crossed corners
 ---------------
 
-``make crossed`` runs the shortest bench of each block once, on nominal
+``make crossed`` (commit 1c2b531) runs the shortest bench of each block once, on nominal
 devices, at eight crossings of process, supply, temperature and passives that
 the specification's ranges allow. The figures are extracted for the chain and
 schematic for the other blocks. A figure outside a locked limit is marked.
 At sf -40 C 1.6 V the offset loop keeps 31.7 deg of margin and its
 common-mode loop 44.0 deg, under the 45 deg of the stability rows, which stands
 in ``signoff/pending``. The
-residual offset reads 0 mV because these runs carry no mismatch.
+residual offset reads 0 mV because these runs carry no mismatch. The wake
+deck is not part of this target. A run of it at ss 85 C 1.6 V with low
+passives and samples 1 to 5, made while reviewing the wake fix, read up to
+21.1 mV against the 10 mV wake limit, which also stands in
+``signoff/pending``.
 
 .. include:: tables/crossed.rst
 
@@ -216,13 +401,13 @@ outside those limits is marked.
 
 .. include:: tables/wake_min.rst
 
-The table is from ``make wake-min`` at commit 9aa8497. On nominal devices the
+The table is from ``make wake-min`` at commit 1c2b531. On nominal devices the
 gain is within 0.57 dB of its settled value 2 us after en at every corner, and
 the offset within 0.001 mV. With mismatch the settled gain at vctrl = vdd
-spreads from -17.8 to -53.5 dB, because the offset loop pushes the first stage
+spreads from -15.4 to -51.3 dB, because the offset loop pushes the first stage
 toward the zero crossing of its gain, and it is reached slowly, so the seeds
-read gain errors of 0.54 to 23.6 dB at 2 us. Their offset error stays within
-3 mV.
+read gain errors of 1.9 to 23.6 dB at 2 us. Their offset error stays within
+4.9 mV.
 
 Blocks
 ------
@@ -300,8 +485,8 @@ kit's device generators. Every stage has an ABBA common-centroid input pair
 with dummies, loads and triodes interleaved, and the two halves mirrored about
 one axis. Triodes and followers sit in isolated p-wells inside deep n-well,
 with substrate and well ties. ``signoff run signoff/vga_chain.toml`` at commit
-@@COMMIT@@ passes DRC, LVS, extraction and the chain's own gain row
-(@@CHAINGAIN@@ extracted, at least 36 dB) and reports an area of
+3ee87c3 passes DRC, LVS, extraction and the chain's own gain row
+(41.1 to 42.9 dB extracted, at least 36 dB) and reports an area of
 32,540 um2. The other blocks are not drawn, and the area of the whole macro
 is not estimated yet.
 

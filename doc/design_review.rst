@@ -9,10 +9,10 @@ was reviewed again by a reviewer who had no part in it, with simulations of the
 schematic. The first cut was then simulated beyond its locked conditions
 (mismatch at every corner, crossed corners, an offset at the source), the plan
 was changed, and the changed design was reviewed once more by a reviewer who
-had no part in it. Findings of all of these are below, with the run that
+had no part in it, as was the fix of the wake that followed. Findings of all of these are below, with the run that
 covers each. The first three tables cite schematic simulations from signoff
-run at commit e75d02b unless another run is named. The last two cite
-@@RUN@@, with the chain extracted from its layout, unless another run is
+run at commit e75d02b unless another run is named. The later tables cite
+signoff run signoff/storvga.toml at commit 3ee87c3, with the chain extracted from its layout, unless another run is
 named.
 
 Plan review
@@ -196,9 +196,9 @@ Simulation of the first cut
      - The offset loop ran out of correction range and DC gain away from
        ss -40 C (op_offset, 100 seeds at tt: seed 10 at -167 mV).
      - serious
-     - Two-stage Miller integrator (@@DCGAIN@@ of DC gain), transconductor on
+     - Two-stage Miller integrator (64.1 to 74.6 dB of DC gain), transconductor on
        the constant-gm core, range budgeted against the integrator swing.
-     - offset_corners (op_offset, 50 seeds at every corner): @@OFFC@@
+     - offset_corners (op_offset, 50 seeds at every corner): 5.61 to 7.45 mV
        against 30 mV
    * - F2
      - A mixer offset was not corrected at wake (187 mV at tt with 2 mV at
@@ -206,7 +206,7 @@ Simulation of the first cut
      - serious
      - The mute opens at cycle 6, once the bias has settled, so the fast loop
        sees the mixer offset. The integrator is reset while muted.
-     - wake_offset_mixer: @@MIXER@@ against 10 mV, not met and pending
+     - wake_offset_mixer: 14.97 mV at ss_m40C_1v60 against 10 mV, not met and pending
    * - F3
      - The 10 MHz tone locked to the clock hid the frozen sample.
      - serious
@@ -217,7 +217,7 @@ Simulation of the first cut
      - serious
      - Copy groups share the first-stage loads and are degenerated with
        resistors of 0.7 to 1.4 um width. Budget 5 mV.
-     - mode_step (op_offset, 50 seeds at every corner): @@MODE@@ against
+     - mode_step (op_offset, 50 seeds at every corner): 3.38 to 3.74 mV against
        5 mV
    * - F5
      - The triode end point followed threshold and mobility, so a stage
@@ -226,8 +226,8 @@ Simulation of the first cut
      - vga_ctrl limits the triode gate with a replica at
        gmL (R || Rtri) = 1.6 and drives vtri through a buffer. Triodes
        widened to 16 to 20.5 um per unit.
-     - gain_window: @@GW@@ over the five corners; crossed corners 1.50 to
-       1.68 (make crossed); ctrl_stability @@CTRL@@
+     - gain_window: 1.49 to 1.65 over the five corners; crossed corners 1.50 to
+       1.68 (make crossed); ctrl_stability 59.4 deg or more
    * - F6
      - Gain had not settled at 2 us at minimum gain (ss -40 C, -2.3 to
        -2.8 dB).
@@ -237,14 +237,15 @@ Simulation of the first cut
        capacitors are now 0.5 pF and 1.15 pF. With mismatch the settled gain
        at vctrl = vdd moves by up to 20 dB and is reached slowly (D4), which
        is not mended.
-     - make wake-min on nominal devices: gain error 0.0008 to 0.57 dB and
-       offset error at most 0.001 mV over the five corners; with five seeds
-       the gain error is 0.54 to 23.6 dB and the offset error at most 2.98 mV
+     - make wake-min at commit 1c2b531 on nominal devices: gain error 0.0005
+       to 0.57 dB and offset error at most 0.001 mV over the five corners;
+       with five seeds the gain error is 1.9 to 23.6 dB and the offset error
+       at most 4.9 mV
    * - F7
      - Maximum gain was 37.1 dB at ff 85 C 1.6 V with high resistors.
      - moderate
      - Not mended. The 38 dB target is not reached there.
-     - make crossed: gain_max_db 36.79 dB at ff_085C_1v60_rchigh, at least
+     - make crossed: gain_max_db 36.8 dB at ff_085C_1v60_rchigh, at least
        38.16 dB elsewhere
    * - F8
      - Bias start-up left little room for an earlier mute release.
@@ -252,13 +253,13 @@ Simulation of the first cut
      - The mute opens at cycle 6, about 0.3 us after bias_en, before the
        bias has settled at any corner (see D6). The fast groups stay on for
        a further 0.4 us or more.
-     - bias_startup: @@STARTUP@@; make crossed: up to 477 ns
+     - bias_startup: 243 to 407 ns; make crossed: up to 477 ns
        (ss_085C_1v60_rclow)
    * - F9
      - The output common mode (0.34 to 0.56 V) limits swing.
      - moderate
      - None. The stretch row is printed only.
-     - p1db (stretch): @@P1DB@@
+     - p1db (stretch): 0.25 Vppd at ss_m40C_1v60, missed
 
 Review of the changed plan
 --------------------------
@@ -279,8 +280,8 @@ Review of the changed plan
      - The transconductor's tail comes from the constant-gm core and its
        outputs are referred to the transconductor's own common mode, not to
        vdd.
-     - op_offset corr_share: @@SHARE@@ of the range in use at worst over 50
-       seeds; wake_offset_range: @@RANGE@@, pending (the range is held but
+     - op_offset corr_share: 24% of the range in use at worst over 50
+       seeds; wake_offset_range: 303.9 mV at ff_085C_1v98, pending (the range is held but
        not acquired in time)
    * - V2
      - The fast window was too short for the whole range.
@@ -299,7 +300,7 @@ Review of the changed plan
      - The wake budget did not close with an 8 mV mode step.
      - moderate
      - Mode step budgeted at 5 mV.
-     - mode_step met (@@MODE@@); wake_offset met (@@WAKE@@); wake_offset_mixer
+     - mode_step met (3.38 to 3.74 mV); wake_offset met (8.63 mV at ss_085C_1v60); wake_offset_mixer
        pending
 
 Review of the changed design
@@ -319,7 +320,7 @@ Review of the changed design
      - serious
      - The power bench wires all four gear nets. A test checks that every
        deck wires the macro, the core and the sequencer with all their ports.
-     - tests/test_fixtures.py; power_active @@POWER@@
+     - tests/test_fixtures.py; power_active 6.37 mW
    * - D2
      - The whole range is held but not acquired within 2 us.
      - serious
@@ -333,7 +334,7 @@ Review of the changed design
        moves them by the gear's step as it falls, the second-stage
        common-mode tail is three times wider, and the groups drop at cycles
        21, 24, 26 and 28. The attempts before this are in the failure notes.
-     - wake_offset: @@WAKE@@ against 10 mV
+     - wake_offset: 8.63 mV at ss_085C_1v60 against 10 mV
    * - D4
      - At vctrl = vdd the integrator winds up under mismatch and inverts
        stage 1 (6 of 8 seeds at tt), and recovery after a gain step takes
@@ -342,7 +343,7 @@ Review of the changed design
      - Not fixed. A clamp on the integrator swing of about 0.55 V was
        proposed and not built.
      - make wake-min: the settled gain at vctrl = vdd is -16.4 to -32.7 dB
-       on nominal devices and -17.8 to -53.5 dB over five seeds, and the
+       on nominal devices and -15.4 to -51.3 dB over five seeds, and the
        seeds miss the 1 dB wake limit there (no row is defined at minimum
        gain)
    * - D5
@@ -368,10 +369,68 @@ Review of the changed design
        in one of 8 seeds.
      - moderate
      - None (see F7).
-     - make crossed on nominal devices: 36.79 dB
+     - make crossed on nominal devices: 36.8 dB
    * - D9
      - The deep n-well junction of the triode pockets is under-extracted by
        about 10 fF per load gate.
      - minor
      - None. The bandwidth margin covers it.
-     - bandwidth: @@BW@@ extracted
+     - bandwidth: 160 MHz or more extracted
+
+Review of the wake fix
+----------------------
+
+The load-gate kick, the wider common-mode tail, the later gear drops and the
+smaller compensation of the gain control were reviewed by a reviewer who had
+no part in them, with wake and stability runs at locked and crossed corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - W1
+     - The kick scales with vdd and the MIM corner, while the step it stands
+       for is a subthreshold step that scales with absolute temperature. At
+       ss 85 C 1.6 V with low resistors and capacitors the kick falls short
+       (33.6 to 61.7 mV against 41.9 to 77.9 mV at the locked ss 85 C corner),
+       the load gates sit 37 to 49 mV high at 2 us, and the wake offset reads
+       7.3, 14.0, 8.0, 21.1 and 17.0 mV over samples 1 to 5.
+     - serious
+     - Not fixed. A timed boost of the load diode for a few cycles after each
+       gear falls, or a kick whose swing tracks temperature, was suggested.
+       The case stands in signoff/pending.
+     - signoff sim of the wake deck at ss_085C_1v60_rclow with samples 1 to
+       5, from a scratch configuration of the crossed corners; make crossed
+       does not run the wake deck
+   * - W2
+     - The integrator's common-mode loop loses margin with the wider tail, to
+       44.0 deg in fast mode at sf -40 C 1.6 V (45.4 deg before).
+     - moderate
+     - Not fixed (compensating the loop, or a tail of about 4 um, was
+       suggested). The case stands in signoff/pending.
+     - make crossed: cmfb_pm_deg 44.0 deg at sf_m40C_1v60
+   * - W3
+     - The gear nets now carry the kick capacitors (about 0.2 to 0.37 pF), but
+       the macro's buffer notes and the sequencer block bench still assumed
+       0.25 pF.
+     - minor
+     - Notes and the bench loads updated (0.3 pF, 0.45 pF on fast4).
+     - seq_block at tt: seq_errors 0, ready 1.617 us after en
+   * - W4
+     - The note on the replica's nulling resistor still placed the zero as
+       it was with 2 pF.
+     - minor
+     - Note updated (zero near 17 MHz).
+     - none needed
+
+Checked and found sound in that review: the sequencer's gear order, counter
+and clear; the gear and ready times in the wake run (mute 0.427 us, groups at
+1.177 to 1.527 us, ready at 1.627 us after en); the wake at
+ff_m40C_1v98_rchigh (0.7 to 3.3 mV) and ff_085C_1v60 (4.2 to 7.5 mV) over
+samples 1 to 5; the wake gain error (at most 0.45 dB in every run); the
+kicks at power-down and wake; the headroom of the wider tail.

@@ -361,15 +361,19 @@ which the diode alone would take microseconds to do. The second-stage
 common-mode tail is three times wider, so the integrator common mode settles
 during the fast window, and the groups drop later (cycles 21, 24, 26 and 28,
 ready at 30) so the slow corners finish acquiring first. The wake offset is
-then @@WAKEFIX@@ against 10 mV. The error with 2 mV at the source is not
-closed at the slow corners (@@MIXERFIX@@), and its cause has not been traced
-yet.
+then 8.63 mV at worst, at ss 85 C (signoff run at commit 3ee87c3) against 10 mV. The error with 2 mV at the source is not
+closed at the slow corners (14.97 mV at ss -40 C and 11.1 mV at ss 85 C), and
+its cause there has not been traced yet. Before the fix it was 21.2 mV at tt,
+and with the groups dropped at cycles 21, 24, 27 and 29 it was 12.5 mV at
+ss -40 C, a timing that was not kept because ready then came one cycle after
+the last drop.
 
 Gain control too slow to wake
 -----------------------------
 
 At vctrl = vdd the wake deck on nominal devices read a gain 56.9 dB away from
-its settled value 2 us after enable at ss -40 C (make wake-min). A scratch run
+its settled value 2 us after enable at ss -40 C (make wake-min at commit
+62df831). A scratch run
 with vlim and vtri saved showed why. The replica amplifier's output is held at
 vdd in power-down, and it slewed onto its 2 pF Miller capacitor with the small
 first-stage current, so vlim stayed near 0 V until about 1 us after enable
@@ -377,8 +381,8 @@ and reached its limit only at 1.8 us. The vtri buffer, with another 2 pF, then
 rose at about 0.5 V/us and was still 0.23 V short at 2 us. The replica's
 capacitor is now 0.5 pF and the buffer's 1.15 pF with a 50 kohm nulling
 resistor, so vlim settles about 0.9 us after enable and vtri about 1.7 us
-after enable, and the gain at 2 us is within about 0.5 dB of its settled value
-in the same scratch run. A buffer capacitor of 0.5 pF was faster still but
+after enable, and make wake-min (commit 1c2b531) reads a gain within 0.57 dB
+of its settled value at every corner on nominal devices. A buffer capacitor of 0.5 pF was faster still but
 left 31 degrees of margin at ff -40 C 1.98 V with high resistors, and 0.8 pF
 left 54 degrees there. With 1.15 pF the control loops keep 58 degrees or
 more at the locked and crossed corners (stb).

@@ -12,10 +12,10 @@ xgate clk en vss vss vdd vdd clk_gated sky130_fd_sc_hd__and2_1 $ smallest and2, 
 
 * sequencer outputs
 xbias_en seq_bias_en vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_4 $ reaches all four blocks, up to 0.4 pF with its wire
-xfast1 seq_fast1 vss vss vdd vdd fast1 sky130_fd_sc_hd__buf_2 $ one group of integrator switches, under 0.25 pF
-xfast2 seq_fast2 vss vss vdd vdd fast2 sky130_fd_sc_hd__buf_2 $ one group of integrator switches, under 0.25 pF
-xfast3 seq_fast3 vss vss vdd vdd fast3 sky130_fd_sc_hd__buf_2 $ one group of integrator switches, under 0.25 pF
-xfast4 seq_fast4 vss vss vdd vdd fast4 sky130_fd_sc_hd__buf_2 $ one group of integrator switches, under 0.25 pF
+xfast1 seq_fast1 vss vss vdd vdd fast1 sky130_fd_sc_hd__buf_2 $ one group of integrator switches and its kick capacitor, under 0.3 pF
+xfast2 seq_fast2 vss vss vdd vdd fast2 sky130_fd_sc_hd__buf_2 $ one group of integrator switches and its kick capacitor, under 0.3 pF
+xfast3 seq_fast3 vss vss vdd vdd fast3 sky130_fd_sc_hd__buf_2 $ one group of integrator switches and its kick capacitor, under 0.3 pF
+xfast4 seq_fast4 vss vss vdd vdd fast4 sky130_fd_sc_hd__buf_2 $ one group of integrator switches and the largest kick capacitor, about 0.45 pF
 xmute seq_mute vss vss vdd vdd mute sky130_fd_sc_hd__buf_2 $ two mute switches at the stage 1 gates
 xready seq_ready vss vss vdd vdd ready sky130_fd_sc_hd__buf_2 $ short run to the macro pin
 

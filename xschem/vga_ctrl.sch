@@ -922,7 +922,7 @@ spiceprefix=X
 C {lab_pin.sym} 420 1090 0 0 {name=lRC_P sig_type=std_logic lab=yz}
 C {lab_pin.sym} 420 1150 0 0 {name=lRC_M sig_type=std_logic lab=vlim}
 C {lab_pin.sym} 400 1120 0 0 {name=lRC_B sig_type=std_logic lab=vss}
-T {about 19 kohm, puts the compensation zero near the output pole} 500 1160 0 0 0.2 0.2 {}
+T {about 19 kohm, nulling resistor of CC, zero near 17 MHz} 500 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 1120 0 0 {name=RZ
 W=0.35
 L=53

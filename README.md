@@ -32,13 +32,42 @@ netlist. The design is described in `doc/datasheet.rst`, its review in
 
 ## Results
 
-Figures come from `signoff run signoff/storvga.toml` at commit @@COMMIT@@.
-Rows that involve the gain chain use its extracted netlist (marked
-extracted); the offset, noise and wake rows are taken on the same run and are
-marked as the run reports them. No figure comes from the model yet. The worst
-corner is the one that sets the figure.
+Figures come from `signoff run signoff/storvga.toml` at commit 3ee87c3.
+Rows whose bench contains the gain chain use its extracted netlist, with
+bias, gain control, offset loop and output stage from their schematics
+(marked "chain extracted"); the others are schematic simulations. No figure
+comes from the model yet. The worst corner is the one that sets the figure.
 
-@@RESULTS@@
+| row | limit | figure | worst corner | status |
+|---|---|---|---|---|
+| gain_max | >= 36 dB | 41.1 dB (41.1 to 43.0) | ss_m40C_1v60 | met, chain extracted |
+| gain_min | <= 6 dB | -16.4 dB (-32.7 to -16.4) | ss_m40C_1v60 | met, chain extracted |
+| gain_monotonic | >= -0.01 dB | -0.0009 dB | ss_m40C_1v60 | met, chain extracted |
+| bandwidth | >= 120 MHz | 160 MHz (160 to 221) | ss_085C_1v60 | met, chain extracted |
+| highpass | <= 100 kHz | 50.4 kHz (29.5 to 50.4) | ff_m40C_1v98 | met, chain extracted |
+| noise | <= 15 nV/rtHz | 12.8 nV/rtHz (9.1 to 12.8) | ss_085C_1v60 | met, chain extracted |
+| offset | within 30 mV, \|mean\| + 3 sigma, 50 seeds | 6.16 mV | ss_m40C_1v60 | met, chain extracted |
+| wake_gain | <= 1 dB, 5 seeds | 0.364 dB | ss_m40C_1v60 | met, chain extracted |
+| wake_offset | <= 10 mV, 5 seeds | 8.63 mV | ss_085C_1v60 | met, chain extracted |
+| bias_startup | <= 500 ns | 407 ns (243 to 407) | ff_085C_1v98 | met, schematic |
+| function_typical | >= 36 dB | 43.0 dB | tt_027C_1v80 | met, chain extracted |
+| function | >= 36 dB | 40.8 dB (40.8 to 43.0) | ss_m40C_1v60 | met, chain extracted |
+| power_active | <= 8 mW | 6.37 mW | tt_027C_1v80 | met, chain extracted |
+| pd_current | <= 1 uA | 0.0023 uA | tt_027C_1v80 | met, chain extracted |
+| stage_stability | >= 45 deg | 65.5 deg, an estimate from peaking | every corner | met, chain extracted |
+| loop_stability | >= 45 deg | 52.7 deg (52.7 to 72.4) | ss_m40C_1v60 | met, chain extracted |
+| cmfb_stability | >= 45 deg | 47.0 deg (47.0 to 61.2) | ss_m40C_1v60 | met, chain extracted |
+| model_gain | <= 1 dB | no model yet | | pending |
+| logic_bench, logic_reset | 0 | not built yet | | pending |
+| logic_route, logic_setup, logic_hold | 0, >= 0 ns | not built yet | | pending |
+| p1db (stretch) | >= 0.4 Vppd at 1.6 V | 0.25 Vppd (0.25 to 0.44) | ss_m40C_1v60 | missed, gates nothing |
+| pd_current_fast_hot (stretch) | <= 5 uA | 0.25 uA | ff_085C_1v98 | met |
+| gain_window (own) | 1.3 to 1.9 | 1.49 (1.49 to 1.65) | ff_085C_1v98 | met, chain extracted |
+| ctrl_stability (own) | >= 45 deg | 59.4 deg | ff_m40C_1v98 | met, chain extracted |
+| offset_corners (own) | within 30 mV, \|mean\| + 3 sigma, 50 seeds | 7.45 mV | ff_m40C_1v98 | met, chain extracted |
+| mode_step (own) | within 5 mV, \|mean\| + 3 sigma, 50 seeds | 3.74 mV | ff_m40C_1v98 | met, chain extracted |
+| wake_offset_mixer (own) | <= 10 mV with 2 mV at the source, 5 seeds | 14.97 mV | ss_m40C_1v60 | pending |
+| wake_offset_range (own) | <= 10 mV with 28 mV at the source | 303.9 mV | ff_085C_1v98 | pending |
 
 The stage margin is derived from the closed-loop peaking of each stage
 through the two-pole relation. A response with no peaking reads 65.5 deg,
@@ -49,7 +78,7 @@ flops, which are co-simulated; the power bench prints their Liberty estimate
 beside it.
 
 The chain alone (`signoff run signoff/vga_chain.toml`, same commit) passes
-DRC, LVS and extraction, meets its gain row at @@CHAINGAIN@@ extracted and
+DRC, LVS and extraction, meets its gain row at 41.1 to 42.9 dB extracted and
 covers 32,540 um2.
 
 ## Building and testing

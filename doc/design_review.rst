@@ -12,8 +12,10 @@ was changed, and the changed design was reviewed once more by a reviewer who
 had no part in it, as was the fix of the wake that followed. Findings of all of these are below, with the run that
 covers each. The first three tables cite schematic simulations from signoff
 run at commit e75d02b unless another run is named. The later tables cite
-signoff run signoff/storvga.toml at commit 3ee87c3, with the chain extracted from its layout, unless another run is
-named.
+signoff run signoff/storvga.toml at commit 3ee87c3, with the chain extracted
+from its layout, unless another run is named, and make crossed and make
+wake-min at commit 1c2b531. A failing case gives the figure as it was found,
+on the design then under review.
 
 Plan review
 -----------

@@ -309,7 +309,7 @@ settled offset at 2 us in 15 of 25 runs over the five locked corners, at most
 nulled the offset about 0.8 us after enable, and the output then drifts while
 the groups drop out and is still moving 2.5 us after enable. The integrator's
 differential output moves by a few mV only. The first-stage loads of the
-integrator share one gate net (cmfb), about 23 pF of gate on a diode that
+integrator share one gate net (cmfb), 10 to 23 pF of gate by an estimate from the device areas, on a diode that
 carries only the normal-mode current once the copies are off, so their common
 mode takes microseconds to settle. Until it has, the loads sink more than the
 remaining pair delivers, and the mismatch share of that excess, over the small

@@ -943,7 +943,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1260 1090 0 0 {name=lCC_c0 sig_type=std_logic lab=y}
 C {lab_pin.sym} 1260 1150 0 0 {name=lCC_c1 sig_type=std_logic lab=yz}
-T {0.5 pF, so vlim slews to its limit within 0.3 us of the bias at ss -40 C} 1340 1160 0 0 0.2 0.2 {}
+T {0.5 pF, so vlim reaches its limit about 0.9 us after en at ss -40 C} 1340 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1120 0 0 {name=CF
 W=24
 L=24

@@ -7,7 +7,7 @@ switched off between receive slots. Four DC-coupled modified Cherry-Hooper
 stages give about 42 dB of gain at vctrl = 0 V and fall well below 6 dB at
 vctrl = vdd, a source-follower output stage drives 0.5 pF per side, a gm-C
 integrator pulls the offset back out at the first stage, and a small
-sequencer brings the macro up from power-down in about 1.5 us.
+sequencer brings the macro up from power-down in about 1.6 us.
 
 ```
  inp/inn -->[mute]--> [stage 1] --> [stage 2] --> [stage 3] --> [stage 4] --> [output SF] --> outp/outn

@@ -313,6 +313,9 @@ from closed-loop peaking through the two-pole relation, which reads 65.5 deg
 for a response with no peaking. The operating point of the noise deck at
 ff -40 C converged only through ngspice's transient fallback, which the
 sign-off prints as a note. That figure (9.1 nV/rtHz) sits with the others.
+The wake deck now caps its step at 1 ns instead of 0.25 ns. Three runs
+compared at both caps (tt sample 3, and ss -40 C and ff 85 C with 2 mV at
+the source, sample 5) moved by at most 0.05 mV and 0.0002 dB.
 
 .. image:: figures/gain_vctrl.png
 
@@ -331,8 +334,11 @@ loop holds the residual offset and the mode step at every corner with
 mismatch, and with the load-gate kick and the later gear drops it meets the
 specification's wake offset at every corner. With 2 mV at the source it
 misses 10 mV at the slow corners, and it cannot slew the whole correction
-range within the wake. Both rows stand open in ``signoff/pending`` with the
-figures below.
+range within the wake, because the chain clips at about 0.25 V and the fast
+loop sees no more than that. Slew boosters brought the range within 17 to
+33 mV but drove the fast loop into a limit cycle near the null, so none was
+kept (see the design failures). Both rows stand open in ``signoff/pending``
+with the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -381,8 +387,11 @@ devices, at eight crossings of process, supply, temperature and passives that
 the specification's ranges allow. The figures are extracted for the chain and
 schematic for the other blocks. A figure outside a locked limit is marked.
 At sf -40 C 1.6 V the offset loop keeps 31.7 deg of margin and its
-common-mode loop 44.0 deg, under the 45 deg of the stability rows, which stands
-in ``signoff/pending``. The
+common-mode loop 44.0 deg, under the 45 deg of the stability rows, because
+the integrator's nulling zero moves into the right half-plane there. At
+ff 85 C 1.6 V the integrator's DC gain is 55.0 dB (54.7 dB with high
+passives) against the 60 dB of the plan. Both cases stand in
+``signoff/pending``. The
 residual offset reads 0 mV because these runs carry no mismatch. The wake
 deck is not part of this target. A run of it at ss 85 C 1.6 V with low
 passives and samples 1 to 5, made while reviewing the wake fix, read up to

@@ -436,3 +436,85 @@ and clear; the gear and ready times in the wake run (mute 0.427 us, groups at
 ff_m40C_1v98_rchigh (0.7 to 3.3 mV) and ff_085C_1v60 (4.2 to 7.5 mV) over
 samples 1 to 5; the wake gain error (at most 0.45 dB in every run); the
 kicks at power-down and wake; the headroom of the wider tail.
+
+Review of the slew booster
+--------------------------
+
+A slew booster for the whole correction range and 20 um nulling resistors
+for the margin at sf -40 C (commit 8969e69) were reviewed by a reviewer who
+had no part in them, with wake, stb, ac_gain, noise and operating-point runs
+in scratch copies of the run folders. Both changes were then taken out again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - B1
+     - Near the null the booster keeps the fast loop oscillating between its
+       two thresholds for the rest of gear 1, about 0.5 V peak to peak at
+       the output at 16 to 25 MHz. With 28 mV at the source the error at
+       2 us is 7.6 mV at tt for a tone phase of 0 deg and 23.0 mV for
+       90 deg, 9.8 mV at ff -40 C and 17.0 mV at ff 85 C. It also oscillates
+       with 2 mV at the source (tt, sample 4).
+     - serious
+     - Booster taken out. A soft-knee version with the 12 um resistors still
+       rang for 0.4 us at tt with 2 mV at the source. A booster with its own
+       roll-off below the fast-loop crossover was suggested and not tried.
+       wake_offset_range stands in signoff/pending.
+     - scratch wake runs at tt (both phases), ff -40 C and ff 85 C with
+       28 mV, and at tt with 2 mV, sample 4
+   * - B2
+     - With 20 um nulling resistors the fast loop's gain margin at tt falls
+       from 11.3 dB at 8.9 MHz to 9.1 dB at 17.8 MHz, the loop gain stays
+       within 8 to 10 dB of one from 10 to 20 MHz, and the wake deck at tt
+       with 2 mV at the source rings through most of gear 1, with the
+       booster off or removed. The locked margin row reads only the first
+       unity crossing and cannot see it.
+     - moderate
+     - Resistors back at 12 um. A nulling resistor that tracks 1/gm of the
+       second stage, or more second-stage current in fast mode at
+       sf -40 C, was suggested. crossed_dcoc_margin stands in
+       signoff/pending.
+     - stb at tt before and after; scratch wake runs at tt with 2 mV,
+       sample 4, in four variants
+   * - B3
+     - The booster is weak where the output common mode is low: 16 uA of
+       differential current at 0.25 V of output error at tt, 4.5 uA at
+       ff 85 C 1.98 V and 2.7 uA at ff 85 C 1.6 V, where its pair runs
+       nearly in triode. With 28 mV at the source ff 85 C reads 17.0 mV.
+     - moderate
+     - Booster taken out. A level shift on the pair inputs, or lvt mirrors,
+       was suggested.
+     - DC runs of the booster at six corners; scratch wake run at ff 85 C
+       with and without the booster tail
+   * - B4
+     - The notes claimed the sinks take 0.6 of the tail and the booster
+       gives up to 8 uA a side. The sinks take 0.71 to 0.80, because the
+       tail device runs at a lower source-drain voltage than its reference,
+       and 8 uA is not reached at ff 85 C.
+     - minor
+     - Booster taken out.
+     - DC runs of the booster at six corners
+   * - B5
+     - The 20 um resistors also change the signal path in normal mode: a
+       0.3 dB bump at 10 to 14 MHz, and at ss 85 C 43.08 dB and 153.0 MHz
+       against 42.78 dB and 159.8 MHz.
+     - minor
+     - Resistors back at 12 um.
+     - ac_gain at ss 85 C in three variants
+
+Checked and found sound in that review: the booster's dead zone (88 to
+112 mV over the corners, 78 to 118 mV with mismatch of its own devices); the
+booster off at the null (a few pA, the output offset unchanged within
+0.02 uV); the normal-mode offset with the booster off (within 0.009 mV at
+ff 85 C, 3 seeds); its common-mode current during the slew and at the mute
+opening; the input noise at ss 85 C (12.83 and 12.86 nV/rtHz); the
+common-mode loop margin at tt. Not run in that review: the wake at the ss
+and crossed corners, the wake rows with the 10 MHz tone, op_offset with
+50 seeds, the power bench and the comparison of the wake deck's 1 ns and
+0.25 ns step caps.

@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while building the first cut, with its cause and
-the fix that was kept. Figures name the bench and corner that showed them and
-are schematic simulations.
+the fix that was kept, or, where none was, what was tried. Figures name the
+bench and corner that showed them and are simulations of the schematic blocks
+(with the drawn chain where the run says so).
 
 Gain element carried the fold imbalance
 ---------------------------------------
@@ -386,3 +387,119 @@ of its settled value at every corner on nominal devices. A buffer capacitor of 0
 left 31 degrees of margin at ff -40 C 1.98 V with high resistors, and 0.8 pF
 left 54 degrees there. With 1.15 pF the control loops keep 58 degrees or
 more at the locked and crossed corners (stb).
+
+Whole correction range too slow to acquire
+------------------------------------------
+
+With the whole correction range at the source (28 mV, either sign) on nominal
+devices, the wake deck read 168 to 304 mV away from the settled offset 2 us
+after enable at every locked corner (signoff run at commit 3ee87c3). The
+operating point holds that range with the integrator's differential output at
+about 0.52 V, but the chain clips at about 0.25 V differential long before the
+loop has nulled 2.8 V of output error. The integrator therefore sees at most
+0.25 V, and its fast-mode slope gm_i times that over the Miller capacitor is
+0.4 to 0.56 V/us, so it needs 1 to 1.3 us where the fast window after the
+mute lasts 0.75 us. Once the first group drops, the normal loop takes
+microseconds more.
+
+Tried, and not kept, was a slew booster in the integrator, on only while
+gear 1 is on and the mute is open. An undegenerated PMOS pair on the
+integrator inputs feeds two sinks that take most of its tail, so a side
+passes current only when the output error exceeds about 90 mV. That excess is
+mirrored as a sink on one first-stage drain and, through a PMOS mirror, as a
+source on the other, so the load common mode is left alone. Inside the dead
+zone the booster is off, and the operating points and stb margins did not
+move. It brought the whole range in, but near the null it kept the fast loop
+in a limit cycle between its two thresholds for the rest of gear 1 (about
+0.5 V peak to peak at the output, 16 to 25 MHz, at tt, ff -40 C and ff 85 C),
+so the error at 2 us depended on where gear 1 caught the cycle: 7.6 mV or
+23.0 mV at tt for a tone phase of 0 or 90 deg (review finding B1). With
+20 um nulling resistors the loop rang in large signal even without the
+booster (finding B2, below). A soft-knee version (degenerated pair, about
+23 uS beyond the knee, 1:1 lvt mirrors) with the 12 um resistors still rang
+for 0.4 us after the mute opened at tt with 2 mV at the source. The fast loop
+has too little gain margin (11.3 dB at tt) for a booster with any useful
+gain, so the booster would need its own roll-off below the fast-loop
+crossover, which was not tried.
+
+The variants were tried in scratch runs of the wake deck with 28 mV of
+either sign at the source, on the netlists of the signoff run at commit
+3ee87c3 with the 12 um nulling resistors unless stated, and the table gives
+the error 2 us after enable. The booster with the 20 um resistors is commit
+8969e69, whose signoff sim runs at ss 85 C and ss -40 C are quoted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Error
+   * - none
+     - 239.5 mV at tt, 303.9 mV at ff 85 C (signoff run at commit 3ee87c3)
+   * - booster sinking current from one drain only, mirrors of 1:4 to 1:8
+       and two pair sizes
+     - 75 to 241 mV at tt; with the smaller mirrors little current flowed,
+       and with 1:8 the sink drove the drain far below its operating point,
+       the second stage slewed past the null and the loop rang between the
+       two thresholds
+   * - booster sinking on one drain and sourcing on the other, 1:2
+     - 3.6 and 10.6 mV at tt for +28 and -28 mV, 12.2 mV at ss -40 C,
+       32.0 mV at ss 85 C, 12.3 mV at ff 85 C; with 20 um nulling resistors
+       (commit 8969e69) 32.8 mV at ss 85 C and 23.8 mV at ss -40 C, and
+       phase-dependent through the limit cycle above
+   * - booster, the mute tying the drains to aref instead of the load gates
+     - 22.4 mV at tt, 31.9 mV at ss 85 C, 5.7 mV at ff 85 C (-28 mV)
+   * - booster, the mute tying the drains to aref and opening at cycle 9
+       instead of 6, so that the bias has settled (20 um nulling resistors)
+     - 20.6 mV at tt, 29.0 mV at ss 85 C, 44.3 mV at ss -40 C; the drains
+       still sat 30 mV above aref while muted, and the shorter window left
+       the booster unfinished
+   * - booster, and a tail under the second stage with aref raised by a
+       60 um res_high_po
+     - 0.17 mV at ss 85 C and 4.1 mV at tt, but 166 mV at ss -40 C, and at
+       ff 85 C 1.98 V the operating point no longer holds the range (93 mV)
+   * - booster, and the feedback transconductor's tails at L = 4 um,
+       W = 116 um
+     - 18.6 mV at ss -40 C and 18.4 mV at ss 85 C (-28 mV), 6.7 mV at worst
+       elsewhere; not kept, because it hangs about 7 pF of gate on vbp_gm
+   * - soft-knee booster as above, 12 um nulling resistors
+     - 11.0 and 0.9 mV at tt for tone phases 0 and 90 deg, 13.9 mV at
+       ff 85 C (-28 mV); rang for 0.4 us at tt with 2 mV at the source
+
+Even where the booster had brought the range in, the integrator's output
+common mode left an error. When the mute opens, the Miller capacitors hold
+about 0.04 V in common mode from the integrator outputs to the first-stage
+drains, against 0.33 V when settled (tt), so they must take some 6 pC of
+common-mode charge, which only the first-stage CMFB can deliver, at most one
+pair-side current. The common mode therefore climbs for about 1 us. The
+feedback transconductor turns common mode into correction, because its two
+tails sit at different drain voltages when it is steered (the settled
+correction moves by 0.037 V of integrator output per volt of common mode at
+the whole range), and the normal loop needs microseconds to remove what the
+climb leaves after the groups drop. A second-stage tail would decouple the
+common mode, but at ff 85 C the window for the first-stage drains is empty:
+the pair's Vsg is only 0.14 V there. The circuit is left as it was, and the
+row stands open in ``signoff/pending``. The next candidates are a booster
+with its own roll-off, a first-stage CMFB much stronger while gear 1 is on,
+and a feedback transconductor that needs less integrator swing for the range.
+
+Nulling zero in the right half-plane at sf -40 C
+------------------------------------------------
+
+At sf -40 C 1.6 V the fast offset loop at maximum gain keeps only 31.7 deg of
+margin and the integrator's common-mode loop 44.0 deg (make crossed at commit
+1c2b531). In fast mode there the second stage runs at 3.4 uA in weak
+inversion, so 1/gm of M2P is 9.3 kohm against a 4.3 kohm nulling resistor,
+and the zero sits in the right half-plane near 3 MHz, just above the 2.2 MHz
+crossover. The integrator alone loses 145 deg at 2 MHz.
+
+Nulling resistors 20 um long (about 6.9 kohm) moved the zero to about 6.5 MHz
+and gave 51.1 and 51.2 deg at sf -40 C, and at least 51.1 and 50.4 deg at the
+five locked and eight crossed corners (stb in scratch copies of the run
+folders). A longer resistor helped the fast loop further but took margin from
+the common-mode loop (44.2 deg at 28 um). The change was not kept. At tt the
+phase margin rose but the gain margin fell from 11.3 to 9.1 dB, the loop gain
+stayed within 8 to 10 dB of one from 10 to 20 MHz, and in the wake deck the
+fast loop rang in large signal through most of gear 1 with 2 mV at the source
+(review finding B2). The case stands open in ``signoff/pending``. A nulling
+resistor that tracks 1/gm of the second stage, or more second-stage current
+in fast mode, would move the zero without that cost.

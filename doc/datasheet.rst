@@ -337,7 +337,8 @@ misses 10 mV at the slow corners, and it cannot slew the whole correction
 range within the wake, because the chain clips at about 0.25 V and the fast
 loop sees no more than that. Slew boosters brought the range within 17 to
 33 mV but drove the fast loop into a limit cycle near the null, so none was
-kept (see the design failures). Both rows stand open in ``signoff/pending``
+kept (Design failures, "Whole correction range too slow to acquire").
+Both rows stand open in ``signoff/pending``
 with the figures below.
 
 .. list-table::
@@ -390,7 +391,7 @@ At sf -40 C 1.6 V the offset loop keeps 31.7 deg of margin and its
 common-mode loop 44.0 deg, under the 45 deg of the stability rows, because
 the integrator's nulling zero moves into the right half-plane there. At
 ff 85 C 1.6 V the integrator's DC gain is 55.0 dB (54.7 dB with high
-passives) against the 60 dB of the plan. Both cases stand in
+passives) against its 60 dB budget. Both cases stand in
 ``signoff/pending``. The
 residual offset reads 0 mV because these runs carry no mismatch. The wake
 deck is not part of this target. A run of it at ss 85 C 1.6 V with low

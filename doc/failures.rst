@@ -409,18 +409,19 @@ passes current only when the output error exceeds about 90 mV. That excess is
 mirrored as a sink on one first-stage drain and, through a PMOS mirror, as a
 source on the other, so the load common mode is left alone. Inside the dead
 zone the booster is off, and the operating points and stb margins did not
-move. It brought the whole range in, but near the null it kept the fast loop
+move. It brought the error with the whole range down to 17 to 33 mV, but
+near the null it kept the fast loop
 in a limit cycle between its two thresholds for the rest of gear 1 (about
 0.5 V peak to peak at the output, 16 to 25 MHz, at tt, ff -40 C and ff 85 C),
 so the error at 2 us depended on where gear 1 caught the cycle: 7.6 mV or
 23.0 mV at tt for a tone phase of 0 or 90 deg (review finding B1). With
 20 um nulling resistors the loop rang in large signal even without the
-booster (finding B2, below). A soft-knee version (degenerated pair, about
+booster (review finding B2, and the entry on the nulling zero below). A soft-knee version (degenerated pair, about
 23 uS beyond the knee, 1:1 lvt mirrors) with the 12 um resistors still rang
-for 0.4 us after the mute opened at tt with 2 mV at the source. The fast loop
-has too little gain margin (11.3 dB at tt) for a booster with any useful
-gain, so the booster would need its own roll-off below the fast-loop
-crossover, which was not tried.
+for 0.4 us after the mute opened at tt with 2 mV at the source. With 11.3 dB
+of gain margin at tt the fast loop leaves little room for the booster's extra
+gain, so a booster would need its own roll-off below the fast-loop crossover,
+which was not tried.
 
 The variants were tried in scratch runs of the wake deck with 28 mV of
 either sign at the source, on the netlists of the signoff run at commit

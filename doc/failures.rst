@@ -426,8 +426,9 @@ which was not tried.
 The variants were tried in scratch runs of the wake deck with 28 mV of
 either sign at the source, on the netlists of the signoff run at commit
 3ee87c3 with the 12 um nulling resistors unless stated, and the table gives
-the error 2 us after enable. The booster with the 20 um resistors is commit
-8969e69, whose signoff sim runs at ss 85 C and ss -40 C are quoted.
+the error 2 us after enable. The sink-and-source booster is commit 8969e69,
+and its signoff sim runs at ss 85 C (before the resistors were lengthened)
+and ss -40 C (after) are quoted.
 
 .. list-table::
    :header-rows: 1
@@ -444,9 +445,9 @@ the error 2 us after enable. The booster with the 20 um resistors is commit
        two thresholds
    * - booster sinking on one drain and sourcing on the other, 1:2
      - 3.6 and 10.6 mV at tt for +28 and -28 mV, 12.2 mV at ss -40 C,
-       32.0 mV at ss 85 C, 12.3 mV at ff 85 C; with 20 um nulling resistors
-       (commit 8969e69) 32.8 mV at ss 85 C and 23.8 mV at ss -40 C, and
-       phase-dependent through the limit cycle above
+       32.0 mV at ss 85 C, 12.3 mV at ff 85 C; in signoff sim 32.8 mV at
+       ss 85 C, and 23.8 mV at ss -40 C with the 20 um resistors; the
+       figures depend on the tone phase through the limit cycle above
    * - booster, the mute tying the drains to aref instead of the load gates
      - 22.4 mV at tt, 31.9 mV at ss 85 C, 5.7 mV at ff 85 C (-28 mV)
    * - booster, the mute tying the drains to aref and opening at cycle 9

@@ -398,8 +398,8 @@ operating point holds that range with the integrator's differential output at
 about 0.52 V, but the chain clips at about 0.25 V differential long before the
 loop has nulled 2.8 V of output error. The integrator therefore sees at most
 0.25 V, and its fast-mode slope gm_i times that over the Miller capacitor is
-0.4 to 0.56 V/us, so it needs 1 to 1.3 us where the fast window after the
-mute lasts 0.75 us. Once the first group drops, the normal loop takes
+about 0.4 V/us at tt, so it needs about 1.3 us where the fast window after
+the mute lasts 0.75 us. Once the first group drops, the normal loop takes
 microseconds more.
 
 Tried, and not kept, was a slew booster in the integrator, on only while
@@ -410,14 +410,15 @@ mirrored as a sink on one first-stage drain and, through a PMOS mirror, as a
 source on the other, so the load common mode is left alone. Inside the dead
 zone the booster is off, and the operating points and stb margins did not
 move. It brought the error with the whole range down to 17 to 33 mV, but
-near the null it kept the fast loop
-in a limit cycle between its two thresholds for the rest of gear 1 (about
+near the null it kept the fast loop in a limit cycle between its two
+thresholds for the rest of gear 1 (about
 0.5 V peak to peak at the output, 16 to 25 MHz, at tt, ff -40 C and ff 85 C),
 so the error at 2 us depended on where gear 1 caught the cycle: 7.6 mV or
 23.0 mV at tt for a tone phase of 0 or 90 deg (review finding B1). With
 20 um nulling resistors the loop rang in large signal even without the
-booster (review finding B2, and the entry on the nulling zero below). A soft-knee version (degenerated pair, about
-23 uS beyond the knee, 1:1 lvt mirrors) with the 12 um resistors still rang
+booster (review finding B2, and the entry on the nulling zero below). A
+soft-knee version (degenerated pair, about 23 uS beyond the knee, 1:1 lvt
+mirrors) with the 12 um resistors still rang
 for 0.4 us after the mute opened at tt with 2 mV at the source. With 11.3 dB
 of gain margin at tt the fast loop leaves little room for the booster's extra
 gain, so a booster would need its own roll-off below the fast-loop crossover,
@@ -425,7 +426,7 @@ which was not tried.
 
 The variants were tried in scratch runs of the wake deck with 28 mV of
 either sign at the source, on the netlists of the signoff run at commit
-3ee87c3 with the 12 um nulling resistors unless stated, and the table gives
+3ee87c3 (chain extracted) with the 12 um nulling resistors unless stated, and the table gives
 the error 2 us after enable. The sink-and-source booster is commit 8969e69,
 and its signoff sim runs at ss 85 C (before the resistors were lengthened)
 and ss -40 C (after) are quoted.

@@ -8,16 +8,19 @@ BUILD := build
 cells := vga_chain vga_bias vga_dcoc vga_outbuf vga_ctrl
 netlists := $(cells:%=$(BUILD)/xschem/%.spice)
 cosim := $(BUILD)/cosim/storvga_seq_cosim.so
+osdi := $(BUILD)/veriloga/storvga.osdi
 python := $(BUILD)/python.stamp
 crossed_benches := ac_gain op_offset stb startup outbuf_block
 
-.PHONY: all netlists cosim layout python sim test crossed wake-min plots layout-plot clean
+.PHONY: all netlists cosim osdi layout python sim test crossed wake-min monte-carlo plots layout-plot clean
 
-all: netlists cosim layout
+all: netlists cosim osdi layout
 
 netlists: $(netlists)
 
 cosim: $(cosim)
+
+osdi: $(osdi)
 
 python: $(python)
 
@@ -33,6 +36,10 @@ $(cosim): rtl/storvga_seq_cosim.v rtl/storvga_seq.sv
 	cd $(@D) && $(NGSPICE) vlnggen -- -sv --build-jobs 1 --top-module storvga_seq_cosim \
 		$(CURDIR)/rtl/storvga_seq_cosim.v $(CURDIR)/rtl/storvga_seq.sv > vlnggen.log 2>&1
 	@test -s $@ || { tail -n 30 $(@D)/vlnggen.log; exit 1; }
+
+$(osdi): veriloga/storvga.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ > $(@D)/openvaf.log 2>&1 || { cat $(@D)/openvaf.log; exit 1; }
 
 $(python): requirements.txt
 	@mkdir -p $(@D)
@@ -60,6 +67,19 @@ wake-min: all python
 	-$(SIGNOFF) sim benches/wake_min.toml wake --at control=1 -j $(JOBS) --out $(BUILD)/wake_min
 	$(PYTHON) doc/tables.py wake-min $(BUILD)/wake_min/spec signoff/storvga.limits.toml \
 		doc/tables/wake_min.rst --params _control_1.0
+
+# op_offset at every corner and the wake deck at the corner of its worst offset, long fixed-seed draws
+MC_JOBS ?= $(JOBS)
+MC_OFFSET_SAMPLES ?= 1000
+MC_WAKE_SAMPLES ?= 50
+MC_WAKE_CORNER ?= ss_085C_1v60
+
+monte-carlo: all python
+	-$(SIGNOFF) sim signoff/storvga.toml op_offset --samples $(MC_OFFSET_SAMPLES) -j $(MC_JOBS) \
+		--out $(BUILD)/monte_carlo/offset
+	-$(SIGNOFF) sim benches/monte_carlo.toml wake --corner $(MC_WAKE_CORNER) --samples $(MC_WAKE_SAMPLES) \
+		-j $(MC_JOBS) --out $(BUILD)/monte_carlo/wake
+	$(PYTHON) doc/tables.py monte-carlo $(BUILD)/monte_carlo signoff/storvga.toml doc/tables/monte_carlo.rst
 
 plots: python
 	$(PYTHON) doc/plots.py all $(BUILD)/signoff/storvga/spec doc/figures

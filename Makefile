@@ -12,7 +12,7 @@ osdi := $(BUILD)/veriloga/storvga.osdi
 python := $(BUILD)/python.stamp
 crossed_benches := ac_gain op_offset stb startup outbuf_block
 
-.PHONY: all netlists cosim osdi layout python sim test crossed wake-min monte-carlo plots layout-plot clean
+.PHONY: all netlists cosim osdi layout python sim test crossed wake-min monte-carlo model-temp two-tone plots layout-plot clean
 
 all: netlists cosim osdi layout
 
@@ -80,6 +80,20 @@ monte-carlo: all python
 	-$(SIGNOFF) sim benches/monte_carlo.toml wake --corner $(MC_WAKE_CORNER) --samples $(MC_WAKE_SAMPLES) \
 		-j $(MC_JOBS) --out $(BUILD)/monte_carlo/wake
 	$(PYTHON) doc/tables.py monte-carlo $(BUILD)/monte_carlo signoff/storvga.toml doc/tables/monte_carlo.rst
+
+# the model on cards fitted at tt 1.8 V over temperature, and its two-tone test at tt 27 C
+MODEL_TEMPS ?= -40,-10,27,55,85
+
+model-temp: all python
+	-$(SIGNOFF) sim signoff/storvga.toml model --corner tt_027C_1v80 --at temp=$(MODEL_TEMPS) -j $(JOBS) \
+		--out $(BUILD)/model_temp
+	$(PYTHON) doc/model_records.py temperature $(BUILD)/model_temp/spec/model doc/tables/model_temp.rst \
+		doc/figures/model_gain_temp.png
+
+two-tone: all python
+	-$(SIGNOFF) sim signoff/storvga.toml model --corner tt_027C_1v80 --out $(BUILD)/model_tt
+	$(PYTHON) doc/model_records.py two-tone $(BUILD)/model_tt/spec/model/tt_027C_1v80 doc/tables/two_tone.rst \
+		doc/figures/two_tone.png
 
 plots: python
 	$(PYTHON) doc/plots.py all $(BUILD)/signoff/storvga/spec doc/figures

@@ -26,7 +26,7 @@ cln outn 0 0.5p
 .control
 set num_threads=1
 save outp outn sp sn vdd#branch
-tran 0.5n 4.05u
+tran 1n 4.05u
 let source = v(sp) - v(sn)
 let supply = -i(vdd)
 wrdata transient.txt v(outp) v(outn) source supply

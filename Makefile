@@ -10,8 +10,9 @@ netlists := $(cells:%=$(BUILD)/xschem/%.spice)
 cosim := $(BUILD)/cosim/storvga_seq_cosim.so
 python := $(BUILD)/python.stamp
 crossed_benches := ac_gain op_offset stb startup outbuf_block
+fast_low := $(BUILD)/fast_low
 
-.PHONY: all netlists cosim layout python sim test crossed wake-min plots layout-plot clean
+.PHONY: all netlists cosim layout python sim test crossed wake-min wake-checks plots layout-plot clean
 
 all: netlists cosim layout
 
@@ -60,6 +61,23 @@ wake-min: all python
 	-$(SIGNOFF) sim benches/wake_min.toml wake --at control=1 -j $(JOBS) --out $(BUILD)/wake_min
 	$(PYTHON) doc/tables.py wake-min $(BUILD)/wake_min/spec signoff/storvga.limits.toml \
 		doc/tables/wake_min.rst --params _control_1.0
+
+# the deck adds phase to the tone's argument, so -90 deg delays the tone by a quarter period;
+# the fast-low run patches a copy of the sources in build/
+wake-checks: all python
+	-$(SIGNOFF) sim benches/wake_min.toml wake --at phase=-90 -j $(JOBS) --out $(BUILD)/wake_delay
+	$(PYTHON) doc/tables.py wake-delay $(BUILD)/wake_delay/spec signoff/storvga.limits.toml \
+		doc/tables/wake_delay.rst --params _phase_-90.0
+	rm -rf $(fast_low)
+	mkdir -p $(fast_low)/$(BUILD)
+	cp -a $(filter-out $(BUILD),$(wildcard *)) $(fast_low)
+	cp -a $(BUILD)/cosim $(BUILD)/layout $(fast_low)/$(BUILD)
+	patch -d $(fast_low) -p1 --forward --batch --fuzz=0 < tests/faults/fast_groups_low.patch
+	$(MAKE) -C $(fast_low) all
+	-cd $(fast_low) && $(SIGNOFF) sim benches/wake_min.toml wake --corner tt_027C_1v80 -j $(JOBS) \
+		--out $(BUILD)/wake
+	$(PYTHON) doc/tables.py wake-fast-low $(fast_low)/$(BUILD)/wake/spec signoff/storvga.limits.toml \
+		doc/tables/wake_fast_low.rst --corners tt_027C_1v80
 
 plots: python
 	$(PYTHON) doc/plots.py all $(BUILD)/signoff/storvga/spec doc/figures

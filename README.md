@@ -104,6 +104,7 @@ gate. Other targets:
 | `make layout-plot` | redraws `doc/figures/chain_layout.png` (needs the klayout Python module) |
 | `make crossed` | each block's shortest bench at eight crossed corners, into `doc/tables/crossed.rst` |
 | `make wake-min` | the wake deck at vctrl = vdd at every corner, into `doc/tables/wake_min.rst` |
+| `make wake-checks` | the locked wake rows with the tone delayed by a quarter period at every corner, and the wake at tt with the fast groups tied low in a patched copy, into `doc/tables/wake_delay.rst` and `doc/tables/wake_fast_low.rst` |
 | `make plots` | redraws the figures in `doc/figures/` from the last signoff run |
 
 | folder | contents |

@@ -419,6 +419,32 @@ toward the zero crossing of its gain, and it is reached slowly, so the seeds
 read gain errors of 1.9 to 23.6 dB at 2 us. Their offset error stays within
 4.9 mV.
 
+Delayed tone and fast mode tied low
+-----------------------------------
+
+``make wake-checks`` at commit 0d199fc makes two further wake runs, with the
+chain extracted and the other blocks from their schematics. The first holds
+the locked wake rows at every corner with five mismatch seeds and the 10 MHz
+tone delayed by a quarter period (phase = -90 deg), so the gear steps meet
+the tone a quarter period away from where they meet it in the signoff run.
+Every row is met. The worst wake gain error is 0.3645 dB at ss -40 C 1.6 V and
+the worst wake offset error 8.61 mV at ss 85 C 1.6 V. At each corner the two
+figures are within 0.02 dB and 0.7 mV of those with the tone at 0 deg in the
+performance table.
+
+.. include:: tables/wake_delay.rst
+
+The second run shows that the wake rows can fail. A planted fault drives the
+macro's fast-group buffers from vss, so the offset loop never enters fast mode,
+and is applied to a copy of the sources. The wake deck then runs at tt with the
+five seeds of wake_offset. wake_offset fails in every seed, at 222.8 to
+259.4 mV against 10 mV, and wake_gain fails at 11.3 to 33.2 dB. On nominal
+devices the same run reads a wake offset error of only 0.071 mV, because
+without mismatch there is no offset to settle, and its gain after ready
+(42.98 dB) meets function and function_typical.
+
+.. include:: tables/wake_fast_low.rst
+
 Blocks
 ------
 

@@ -13,9 +13,9 @@ had no part in it, as was the fix of the wake that followed. Findings of all of 
 covers each. The first three tables cite schematic simulations from signoff
 run at commit e75d02b unless another run is named. The later tables cite
 signoff run signoff/storvga.toml at commit 3ee87c3, with the chain extracted
-from its layout, unless another run is named, and make crossed and make
-wake-min at commit 1c2b531. A failing case gives the figure as it was found,
-on the design then under review.
+from its layout, unless another run is named, make crossed and make
+wake-min at commit 1c2b531, and make wake-checks at commit 0d199fc. A failing
+case gives the figure as it was found, on the design then under review.
 
 Plan review
 -----------
@@ -76,17 +76,19 @@ Plan review
      - serious
      - The input is muted while fast is high, the mute opens one cycle after
        fast falls and ready rises one cycle later.
-     - wake with the 10 MHz tone on throughout: gain_err_db at most 0.074 dB.
-       The run with the tone delayed by a quarter period is not built yet and
-       is listed as pending.
+     - wake with the 10 MHz tone on throughout: gain_err_db at most 0.074 dB;
+       make wake-checks with the tone delayed by a quarter period, five seeds
+       at every corner: gain_err_db at most 0.3645 dB and offset_err_mv at most
+       8.61 mV (ss_085C_1v60), both met
    * - R8
      - Without mismatch the wake rows could not fail, and final values from a
        second copy were wrong.
      - serious
      - Five mismatch seeds at every corner, final values from the same
        instance driven awake before the sequenced transient.
-     - wake deck (final_offset_mv and final_gain_db come from the same run).
-       The run with fast tied low is not built yet and is listed as pending.
+     - wake deck (final_offset_mv and final_gain_db come from the same run);
+       make wake-checks with the fast groups tied low at tt_027C_1v80, five
+       seeds: wake_offset fails in every seed at 222.8 to 259.4 mV
    * - R9
      - Fast settling is about 90 times slower at minimum gain.
      - moderate
@@ -119,7 +121,7 @@ Second review of the plan
      - Falling from fast to normal mode changes the integrator's own offset,
        which the 10 mV wake limit has no budget for.
      - serious
-     - Budgeted at 8 mV, |mean| + 3 sigma, at every corner.
+     - Budgeted at 8 mV, abs(mean) + 3 sigma, at every corner.
      - op_offset mode_step_mv -30.1 mV at tt_027C_1v80 (50 seeds), not met and pending
    * - S2
      - The mute covers the whole fast window, so a mixer offset is corrected

@@ -11,8 +11,9 @@ cosim := $(BUILD)/cosim/storvga_seq_cosim.so
 osdi := $(BUILD)/veriloga/storvga.osdi
 python := $(BUILD)/python.stamp
 crossed_benches := ac_gain op_offset stb startup outbuf_block
+fast_low := $(BUILD)/fast_low
 
-.PHONY: all netlists cosim osdi layout python sim test crossed wake-min monte-carlo model-temp two-tone plots layout-plot clean
+.PHONY: all netlists cosim osdi layout python sim test crossed wake-min wake-checks monte-carlo model-temp two-tone plots layout-plot clean
 
 all: netlists cosim osdi layout
 
@@ -94,6 +95,23 @@ two-tone: all python
 	-$(SIGNOFF) sim signoff/storvga.toml model --corner tt_027C_1v80 --out $(BUILD)/model_tt
 	$(PYTHON) doc/model_records.py two-tone $(BUILD)/model_tt/spec/model/tt_027C_1v80 doc/tables/two_tone.rst \
 		doc/figures/two_tone.png
+
+# the deck adds phase to the tone's argument, so -90 deg delays the tone by a quarter period;
+# the fast-low run patches a copy of the sources in build/
+wake-checks: all python
+	-$(SIGNOFF) sim benches/wake_min.toml wake --at phase=-90 -j $(JOBS) --out $(BUILD)/wake_delay
+	$(PYTHON) doc/tables.py wake-delay $(BUILD)/wake_delay/spec signoff/storvga.limits.toml \
+		doc/tables/wake_delay.rst --params _phase_-90.0
+	rm -rf $(fast_low)
+	mkdir -p $(fast_low)/$(BUILD)
+	cp -a $(filter-out $(BUILD),$(wildcard *)) $(fast_low)
+	cp -a $(BUILD)/cosim $(BUILD)/layout $(fast_low)/$(BUILD)
+	patch -d $(fast_low) -p1 --forward --batch --fuzz=0 < tests/faults/fast_groups_low.patch
+	$(MAKE) -C $(fast_low) all
+	-cd $(fast_low) && $(SIGNOFF) sim benches/wake_min.toml wake --corner tt_027C_1v80 -j $(JOBS) \
+		--out $(BUILD)/wake
+	$(PYTHON) doc/tables.py wake-fast-low $(fast_low)/$(BUILD)/wake/spec signoff/storvga.limits.toml \
+		doc/tables/wake_fast_low.rst --corners tt_027C_1v80
 
 plots: python
 	$(PYTHON) doc/plots.py all $(BUILD)/signoff/storvga/spec doc/figures

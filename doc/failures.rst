@@ -112,7 +112,7 @@ about 0.7 uA. Tail mismatch times the degeneration resistor appeared as an
 input offset of the integrator, which the loop then forced onto the output:
 18 mV sigma at tt, with outliers past 100 mV (op_offset, 50 seeds). One shared
 tail with the degeneration split in two halves removes that term. op_offset at
-ss_m40C_1v60 now reads 11.1 mV, |mean| + 3 sigma over 50 seeds.
+ss_m40C_1v60 now reads 11.1 mV, abs(mean) + 3 sigma over 50 seeds.
 
 Constant-gm core mismatch moved every stage gain together
 ----------------------------------------------------------

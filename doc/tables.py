@@ -1,6 +1,7 @@
 """Writes the record tables of the datasheet from the run folders of signoff sim."""
 
 import argparse
+import csv
 import math
 import os
 import re
@@ -183,6 +184,40 @@ def monte_carlo(folder, config):
     return "\n".join(lines) + "\n"
 
 
+def results(values_path, config_path, label):
+    """Every row of a signoff run at every corner: the worst value against the row's limit, or its statistic."""
+    corners = corner_names(load(config_path), config_path)
+    specs = []
+    for path in ROWS:
+        specs += load(path).get("spec", [])
+    try:
+        with open(values_path, newline="") as handle:
+            entries = list(csv.DictReader(handle))
+    except OSError as error:
+        raise MeasureError(f"cannot read {values_path}: {error}") from error
+    if not entries or set(entries[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise MeasureError(f"{values_path} is not a values table of signoff")
+    lines = header(label, ["row", "limit"] + corners)
+    for spec in specs:
+        found = [entry for entry in entries if entry["row"] == spec["name"]]
+        if not found:
+            raise MeasureError(f"no value of row {spec['name']} in {values_path}")
+        limit = (spec.get("min", -math.inf), spec.get("max", math.inf))
+        unit = spec.get("unit", "")
+        name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
+        lines += [f"   * - {name}", f"     - {limit_text(limit)} {unit}".rstrip()]
+        for corner in corners:
+            here = [entry for entry in found if entry["where"].split(",")[0].split()[0] == corner and entry["value"]]
+            statistic = [entry for entry in here if "sigma of" in entry["where"]]
+            chosen = statistic or here
+            if not chosen:
+                lines.append("     - ")
+                continue
+            values = [float(entry["value"]) for entry in chosen]
+            lines.append(f"     - {cell(values, limit)}")
+    return "\n".join(lines) + "\n"
+
+
 def bench_rows(config, bench):
     """Rows judged run by run from one bench at the deck's defaults."""
     rows = []
@@ -256,7 +291,7 @@ def row_table(folder, config_path, bench, params, corners, title):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["crossed", "wake-min", "wake-delay", "wake-fast-low", "monte-carlo"])
+    parser.add_argument("kind", choices=["crossed", "wake-min", "wake-delay", "wake-fast-low", "monte-carlo", "results"])
     parser.add_argument("runs", help="the spec folder of a signoff sim run")
     parser.add_argument("config", help="the configuration whose corners were run")
     parser.add_argument("output")
@@ -266,6 +301,8 @@ def main():
     title = arguments.kind + (" " + arguments.params.strip("_").replace("_", " = ") if arguments.params else "")
     if arguments.kind == "monte-carlo":
         text = monte_carlo(arguments.runs, arguments.config)
+    elif arguments.kind == "results":
+        text = results(arguments.runs, arguments.config, arguments.params.strip("_") or "signoff run")
     elif arguments.kind in ("crossed", "wake-min"):
         figures = CROSSED if arguments.kind == "crossed" else WAKE
         text = table(arguments.runs, arguments.config, figures, arguments.params, title)

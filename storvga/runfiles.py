@@ -77,3 +77,23 @@ def figures(folder):
     if read == 0:
         raise MeasureError(f"no run.log or post.log in {folder}")
     return found
+
+
+def named_columns(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name, with time first."""
+    import numpy as np
+
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path} has no header line that starts with time")
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path} has {data.shape[1] if data.size else 0} columns under {len(header)} names")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    return data[:, 0], {name: data[:, header.index(name)] for name in names}

@@ -48,7 +48,8 @@ def simulate(folder, name):
         text = handle.read()
     if done.returncode != 0:
         raise MeasureError(f"ngspice failed on {name}.sp, see {log}")
-    failed = [line for line in text.splitlines() if "error" in line.lower() and "meas" in line.lower()]
+    # a failed measure keeps an old value, and an aborted analysis leaves old vectors
+    failed = [line for line in text.splitlines() if "error" in line.lower() or "aborted" in line.lower()]
     if failed:
         raise MeasureError(f"{name}.sp: {failed[0].strip()}")
     return text

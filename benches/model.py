@@ -112,6 +112,8 @@ def main():
     # fit
     params = model.fit_gain(measured["vctrl"], measured["gain"], vlim)
     params.update(model.fit_poles(measured["frequency"], measured["response"]))
+    # the sweep reads gain at 10 MHz, where the poles already take a little
+    params["gain_max_db"] -= 20 * np.log10(np.abs(model.chain_response(params, TONE)))
     params.update(model.fit_gears(measured["corners"]))
     params["out_cm"] = tran["out_cm"]
     params["out_swing"] = model.swing_from_compression(tran["p1db"])

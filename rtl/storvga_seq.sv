@@ -1,9 +1,10 @@
 module storvga_seq #(
   parameter int GROUPS   = 4,
   parameter int MUTE_END = 6,
-  // gated clock cycle at which each fast group drops out, group 1 first; the drops
-  // start late because the integrator common mode needs about 1 us after mute to settle
-  parameter int GEAR_END [GROUPS] = '{21, 24, 26, 28},
+  // gated clock cycle at which each fast group drops out, a byte each with group 1 lowest;
+  // the drops start late because the integrator common mode needs about 1 us after mute to
+  // settle. Icarus reads no array parameter, so the table is one flat vector
+  parameter logic [8*GROUPS-1:0] GEAR_END = {8'd28, 8'd26, 8'd24, 8'd21},
   parameter int READY_AT = 30
 ) (
   input  logic              clk,
@@ -18,11 +19,11 @@ module storvga_seq #(
   localparam int WIDTH = $clog2(READY_AT + 2);
 
   // table order
-  if (MUTE_END < 1 || GEAR_END[0] <= MUTE_END || READY_AT <= GEAR_END[GROUPS-1]) begin : g_order
+  if (MUTE_END < 1 || int'(GEAR_END[7:0]) <= MUTE_END || READY_AT <= int'(GEAR_END[8*GROUPS-1 -: 8])) begin : g_order
     $error("storvga_seq needs 0 < MUTE_END < GEAR_END[0] and GEAR_END[GROUPS-1] < READY_AT");
   end
   for (genvar group = 1; group < GROUPS; group++) begin : g_gears
-    if (GEAR_END[group] <= GEAR_END[group-1]) begin : g_rising
+    if (GEAR_END[8*group +: 8] <= GEAR_END[8*(group-1) +: 8]) begin : g_rising
       $error("storvga_seq needs GEAR_END in rising order");
     end
   end
@@ -51,7 +52,7 @@ module storvga_seq #(
 
   always_comb begin
     for (int group = 0; group < GROUPS; group++) begin
-      next_fast[group] = next_cycle < WIDTH'(GEAR_END[group]);
+      next_fast[group] = next_cycle < WIDTH'(GEAR_END[8*group +: 8]);
     end
   end
 

@@ -2,6 +2,8 @@ XSCHEM ?= xschem
 NGSPICE ?= ngspice
 PYTHON ?= python3
 SIGNOFF ?= signoff
+YOSYS ?= yosys
+export FLOW_HOME ?= /opt/orfs/flow
 JOBS ?= $(shell nproc)
 BUILD := build
 
@@ -9,15 +11,22 @@ cells := vga_chain vga_bias vga_dcoc vga_outbuf vga_ctrl
 netlists := $(cells:%=$(BUILD)/xschem/%.spice)
 cosim := $(BUILD)/cosim/storvga_seq_cosim.so
 python := $(BUILD)/python.stamp
+seq_synth := $(BUILD)/seq_synth
+sequencer := $(BUILD)/sequencer/storvga_sequencer.spice
+seq_gates := $(seq_synth)/results/sky130hd/storvga_seq/base/1_2_yosys.v
+synth_liberty := $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+kit_spice := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 crossed_benches := ac_gain op_offset stb startup outbuf_block
 
-.PHONY: all netlists cosim layout python sim test crossed wake-min plots layout-plot clean
+.PHONY: all netlists cosim sequencer layout python sim test crossed wake-min plots layout-plot clean
 
-all: netlists cosim layout
+all: netlists cosim sequencer layout
 
 netlists: $(netlists)
 
 cosim: $(cosim)
+
+sequencer: $(sequencer)
 
 python: $(python)
 
@@ -33,6 +42,18 @@ $(cosim): rtl/storvga_seq_cosim.v rtl/storvga_seq.sv
 	cd $(@D) && $(NGSPICE) vlnggen -- -sv --build-jobs 1 --top-module storvga_seq_cosim \
 		$(CURDIR)/rtl/storvga_seq_cosim.v $(CURDIR)/rtl/storvga_seq.sv > vlnggen.log 2>&1
 	@test -s $@ || { tail -n 30 $(@D)/vlnggen.log; exit 1; }
+
+# the flow's own synthesis step, then kit cells by their SPICE pin order
+$(sequencer): rtl/storvga_seq.sv flow/config.mk flow/storvga_seq.sdc storvga/gates.py benches/setup.toml
+	@rm -rf $(seq_synth)
+	@mkdir -p $(seq_synth) $(@D)
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(CURDIR)/$(seq_synth) NUM_CORES=2 synth > $(seq_synth)/synth.log 2>&1 \
+		|| { tail -n 30 $(seq_synth)/synth.log; exit 1; }
+	$(YOSYS) -q -p 'read_liberty -lib $(synth_liberty); read_verilog $(seq_gates)' \
+		-p 'hierarchy -top storvga_seq -purge_lib; write_json $(seq_synth)/storvga_seq.json'
+	$(PYTHON) -m storvga.gates $(seq_synth)/storvga_seq.json $(kit_spice) benches/setup.toml > $@.tmp
+	@mv $@.tmp $@
 
 $(python): requirements.txt
 	@mkdir -p $(@D)

@@ -1,7 +1,12 @@
 storvga power: vdd current in power-down with the clock running, then awake at maximum gain
 .include $ROOT/spice/storvga.spice
 .include $ROOT/spice/storvga_core.spice
-.include $ROOT/benches/fixtures/sequencer.spice
+* the synthesised sequencer in kit cells (make sequencer)
+.include $ROOT/build/sequencer/storvga_sequencer.spice
+
+* the kit's cells carry no junction capacitance, and at the default trtol the trapezoidal steps
+* flip the sequencer's flops at ff 85 C, so its ready never rose there
+.option trtol=1
 
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}

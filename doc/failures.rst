@@ -506,3 +506,19 @@ fast loop rang in large signal through most of gear 1 with 2 mV at the source
 (review finding B2). The case stands open in ``signoff/pending``. A nulling
 resistor that tracks 1/gm of the second stage, or more second-stage current
 in fast mode, would move the zero without that cost.
+
+Sequencer flops lost their state at ff 85 C
+-------------------------------------------
+
+With the synthesised sequencer in kit cells, the power bench at ff 85 C
+1.98 V never saw ready rise, and the same deck with more nodes saved read
+ready 0.48 us after en instead of 1.63 us. Between clock edges, sync[1] fell
+while its D input stayed high. The sequencer alone at that corner woke
+correctly with steps capped at 0.1 or 0.25 ns, stayed asleep at the deck's
+0.5 ns, and with gear integration raised ready one cycle early. The cause is
+taken to be numerical: the kit's cell netlists carry no junction
+capacitance, and the trapezoidal steps ring on their small latch nodes.
+
+Fix: the power deck sets trtol=1. Ready then rises 1.63 us after en at tt and
+at ff 85 C, and each run takes about 8 minutes, against 7.5 minutes before
+and 12.5 minutes with steps capped at 0.25 ns.

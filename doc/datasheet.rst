@@ -304,9 +304,10 @@ The residual offset at ss -40 C 1.6 V is the specification's offset row,
 and the same 50 seeds are run at every corner for the project's own row.
 Active power at tt, maximum gain, vdd pin and the 20 uA reference: 6.37 mW.
 Power-down current with the clock running: 0.0023 uA at tt and 0.25 uA at
-ff 85 C (stretch), both without the flops' leakage, which the power bench
-estimates from the kit's Liberty. Ready rises 1.63 us after en at every
-corner. Compression misses the 0.4 Vppd stretch row at three corners, because
+ff 85 C (stretch), both without the sequencer, which was co-simulated in that
+run. With the synthesised sequencer in kit cells at transistor level, the
+power bench alone reads 0.0031 uA at tt and 0.26 uA at ff 85 C, and 6.38 mW
+active at tt. Ready rises 1.63 us after en at every corner. Compression misses the 0.4 Vppd stretch row at three corners, because
 the followers' output common mode (0.34 to 0.51 V at the crossed corners)
 leaves little room below it. Stage margins marked as estimates come
 from closed-loop peaking through the two-pole relation, which reads 65.5 deg
@@ -484,8 +485,49 @@ Output stage (``vga_outbuf``)
 Sequencer (``storvga_seq``)
    Fourteen flops: a two-flop synchroniser for the release of the clear, a
    5-bit cycle counter and seven outputs, all cleared at once when en or
-   rst_n falls. It is co-simulated through d_cosim with Verilator; the
-   synthesised netlist does not exist yet.
+   rst_n falls. ``GEAR_END`` is one flat vector with a byte for each group,
+   group 1 in the lowest byte, because Icarus reads no array parameter. The
+   sequencer is co-simulated through d_cosim with Verilator in every bench
+   except the power bench, which runs the netlist of the flow's synthesis
+   step as 52 kit cells at transistor level (``make sequencer``).
+
+Sequencer logic
+---------------
+
+The stock OpenROAD flow takes the sequencer to a routed 50 um square on
+sky130hd (``flow/``, bench ``seq_flow``), and a testbench checks it in
+Icarus from reset (bench ``seq_reset``). The flow repairs and times it at
+the kit's ss -40 C 1.6 V and ff -40 C 1.95 V views, with a 0.1 ns hold
+margin. Each corner is then timed alone on the parasitics extracted from the
+routed layout, with 5% early and late derates. The clock is 20 MHz with
+0.2 ns uncertainty, and the outputs must settle 10 ns before the next edge.
+The clear from rst_n and en needs no hold check and must reach every flop
+within 10 ns, because its release passes the synchroniser. The reset test
+holds one sequencer in reset and another with en low, each behind the clock
+gate, then wakes both and drops en, and counts output bits that are X or Z.
+Figures come from each bench alone after commit 3ee87c3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Limit
+     - Figure
+   * - Outputs unknown after reset, Icarus
+     - 0
+     - 0
+   * - Detailed-route violations
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast corners
+     - >= 0 ns
+     - 9.36 ns
+   * - Worst hold slack, slow and fast corners
+     - >= 0 ns
+     - 0.095 ns
+
+The setup figure is set by the bound on the clear. Clocked paths keep at
+least 37 ns.
 
 Layout and area
 ---------------

@@ -4,11 +4,11 @@ kit_lib := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export DESIGN_NAME = storvga_seq
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(flow_dir)/../rtl/storvga_seq.sv
+export VERILOG_FILES = $(abspath $(flow_dir)/../rtl/storvga_seq.sv)
 export SDC_FILE = $(flow_dir)/storvga_seq.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# the supply reaches 1.6 V at -40 C and 1.98 V at 85 C; 1.95 V is the kit's fastest view
+# slow and fast kit views within 1.6 to 1.98 V and -40 to 85 C (the kit has no 1.98 V view)
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(kit_lib)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(kit_lib)/sky130_fd_sc_hd__ff_n40C_1v95.lib

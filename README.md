@@ -58,8 +58,9 @@ comes from the model yet. The worst corner is the one that sets the figure.
 | loop_stability | >= 45 deg | 52.7 deg (52.7 to 72.4) | ss_m40C_1v60 | met, chain extracted |
 | cmfb_stability | >= 45 deg | 47.0 deg (47.0 to 61.2) | ss_m40C_1v60 | met, chain extracted |
 | model_gain | <= 1 dB | no model yet | | pending |
-| logic_bench, logic_reset | 0 | not built yet | | pending |
-| logic_route, logic_setup, logic_hold | 0, >= 0 ns | not built yet | | pending |
+| logic_bench | 0 | not built yet | | pending |
+| logic_reset | 0 | built after that commit | | see below |
+| logic_route, logic_setup, logic_hold | 0, >= 0 ns | built after that commit | | see below |
 | p1db (stretch) | >= 0.4 Vppd at 1.6 V | 0.25 Vppd (0.25 to 0.44) | ss_m40C_1v60 | missed, gates nothing |
 | pd_current_fast_hot (stretch) | <= 5 uA | 0.25 uA | ff_085C_1v98 | met |
 | gain_window (own) | 1.3 to 1.9 | 1.49 (1.49 to 1.65) | ff_085C_1v98 | met, chain extracted |
@@ -73,9 +74,21 @@ The stage margin is derived from the closed-loop peaking of each stage
 through the two-pole relation. A response with no peaking reads 65.5 deg,
 so that figure is a lower bound. Everything that is not met or not built
 stands in `signoff/pending` with its reason and best figure, and `make test`
-prints it. The power-down figure leaves out the leakage of the sequencer's
-flops, which are co-simulated; the power bench prints their Liberty estimate
-beside it.
+prints it. The power-down figures in the table leave out the sequencer's
+leakage, because it was co-simulated at that commit.
+
+The sequencer's own rows and the power bench with the synthesised sequencer
+were run later, each bench alone with `signoff sim`:
+
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| logic_reset | 0 | 0 unknown outputs | Icarus | met |
+| logic_route | 0 | 0 violations | routed by the stock OpenROAD flow | met |
+| logic_setup | >= 0 ns | 9.36 ns | ss -40 C 1.6 V and ff -40 C 1.95 V Liberty, 5% derate | met |
+| logic_hold | >= 0 ns | 0.095 ns | the same | met |
+| pd_current | <= 1 uA | 0.0031 uA | tt_027C_1v80, sequencer in kit cells | met |
+| power_active | <= 8 mW | 6.38 mW | tt_027C_1v80, sequencer in kit cells | met |
+| pd_current_fast_hot (stretch) | <= 5 uA | 0.26 uA | ff_085C_1v98, sequencer in kit cells | met |
 
 The chain alone (`signoff run signoff/vga_chain.toml`, same commit) passes
 DRC, LVS and extraction, meets its gain row at 41.1 to 42.9 dB extracted and
@@ -84,7 +97,9 @@ covers 32,540 um2.
 ## Building and testing
 
 The machine needs ngspice (with d_cosim and vlnggen), xschem, Magic,
-Verilator, Python 3 with numpy, pytest and matplotlib, the SKY130 PDK under
+Verilator, Icarus Verilog, Yosys (with read_slang), OpenROAD and
+OpenROAD-flow-scripts (under `FLOW_HOME`, by default `/opt/orfs/flow`),
+Python 3.11 or later with numpy, pytest and matplotlib, the SKY130 PDK under
 `PDK_ROOT`, and the sign-off command `signoff`, which judges every row of the
 specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. While rows or parts stand in `signoff/pending`, the verdict of
@@ -100,6 +115,7 @@ gate. Other targets:
 
 | target | what it does |
 |---|---|
+| `make sequencer` | synthesises the sequencer through the flow's synthesis step into kit cells, `build/sequencer/storvga_sequencer.spice` (part of every build) |
 | `make layout` | draws the chain in Magic into `build/layout/vga_chain.gds` |
 | `make layout-plot` | redraws `doc/figures/chain_layout.png` (needs the klayout Python module) |
 | `make crossed` | each block's shortest bench at eight crossed corners, into `doc/tables/crossed.rst` |
@@ -112,8 +128,9 @@ gate. Other targets:
 | `layout/` | the Magic script that draws `vga_chain` |
 | `spice/` | `storvga_core` (the five leaf blocks) and `storvga` (core, clock gate, sequencer buffers) |
 | `rtl/` | the sequencer and its d_cosim wrapper |
-| `benches/` | ngspice decks, their fixtures, the shared bench setup and the Python measurements that follow them |
-| `storvga/` | measurement code, tested in `tests/` |
+| `flow/` | the sequencer's OpenROAD flow: configuration, constraints, and the script that routes and times it |
+| `benches/` | ngspice decks, their fixtures, the shared bench setup, the Python measurements that follow them and the sequencer's reset testbench |
+| `storvga/` | measurement code and the writer of the sequencer's SPICE netlist, tested in `tests/` |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review, failure notes, the record tables and the scripts that draw the figures |
 | `tests/` | measurement and fixture tests, and the planted faults in `tests/faults/` |

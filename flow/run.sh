@@ -33,4 +33,6 @@ for corner in slow fast; do
 done
 
 step figures.log orfs run RUN_SCRIPT="$root/flow/figures.tcl" RUN_LOG_NAME_STEM=figures
-grep -E '^(route_violations|setup_slack_ns|hold_slack_ns) = ' figures.log
+for figure in route_violations setup_slack_ns hold_slack_ns; do
+  grep -E "^$figure = " figures.log || { echo "no $figure in $work/figures.log" >&2; exit 1; }
+done

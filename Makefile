@@ -20,7 +20,7 @@ kit_spice := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 crossed_benches := ac_gain op_offset stb startup outbuf_block
 fast_low := $(BUILD)/fast_low
 
-.PHONY: all netlists cosim osdi sequencer layout python sim test crossed wake-min wake-checks monte-carlo model-temp two-tone plots layout-plot clean
+.PHONY: all netlists cosim osdi sequencer layout python sim test crossed wake-min wake-checks monte-carlo model-temp two-tone results area plots layout-plot clean
 
 all: netlists cosim osdi sequencer layout
 
@@ -133,6 +133,17 @@ wake-checks: all python
 		--out $(BUILD)/wake
 	$(PYTHON) doc/tables.py wake-fast-low $(fast_low)/$(BUILD)/wake/spec signoff/storvga.limits.toml \
 		doc/tables/wake_fast_low.rst --corners tt_027C_1v80
+
+# tables from the last signoff run of both configurations (make test), named by the commit checked out
+RUN_LABEL ?= signoff run at commit $(shell git rev-parse --short HEAD)
+
+results: python
+	$(PYTHON) doc/tables.py results $(BUILD)/signoff/storvga/spec/values.csv signoff/storvga.limits.toml \
+		doc/tables/results.rst --params "$(RUN_LABEL)"
+
+area: all python
+	$(PYTHON) doc/area.py $(BUILD)/signoff/vga_chain/report.json $(BUILD)/xschem $(seq_gates) \
+		$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib doc/tables/area.rst
 
 plots: python
 	$(PYTHON) doc/plots.py all $(BUILD)/signoff/storvga/spec doc/figures

@@ -44,6 +44,7 @@ def corner_of(folder):
 
 
 def simulate(folder, template, name, replace):
+    folder = os.path.abspath(folder)
     card = os.path.join(folder, "storvga_model.mod")
     if not os.path.exists(card) or not os.path.exists(OSDI):
         raise MeasureError(f"{card} or {OSDI} is missing: run the model bench and make osdi first")

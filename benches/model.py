@@ -114,6 +114,8 @@ def main():
     params.update(model.fit_poles(measured["frequency"], measured["response"]))
     # the sweep reads gain at 10 MHz, where the poles already take a little
     params["gain_max_db"] -= 20 * np.log10(np.abs(model.chain_response(params, TONE)))
+    # every gear's corner is read 3 dB below the largest gain in band; the specification's corner,
+    # read against the 10 MHz gain, comes out a few percent lower
     params.update(model.fit_gears(measured["corners"]))
     params["out_cm"] = tran["out_cm"]
     params["out_swing"] = model.swing_from_compression(tran["p1db"])

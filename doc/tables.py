@@ -218,6 +218,36 @@ def results(values_path, config_path, label):
     return "\n".join(lines) + "\n"
 
 
+def summary(values_path, config_path):
+    """One markdown line for each row: its worst figure over every corner, where, and whether it is met."""
+    specs = []
+    for path in ROWS:
+        specs += load(path).get("spec", [])
+    try:
+        with open(values_path, newline="") as handle:
+            entries = list(csv.DictReader(handle))
+    except OSError as error:
+        raise MeasureError(f"cannot read {values_path}: {error}") from error
+    if not entries or set(entries[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise MeasureError(f"{values_path} is not a values table of signoff")
+    lines = ["| row | limit | worst | where | status | netlist |", "|---|---|---|---|---|---|"]
+    for spec in specs:
+        found = [entry for entry in entries if entry["row"] == spec["name"] and entry["value"]]
+        if not found:
+            raise MeasureError(f"no value of row {spec['name']} in {values_path}")
+        statistic = [entry for entry in found if "sigma of" in entry["where"]]
+        chosen = statistic or found
+        limit = (spec.get("min", -math.inf), spec.get("max", math.inf))
+        worst = worst_against([float(entry["value"]) for entry in chosen], *limit)
+        entry = next(entry for entry in chosen if float(entry["value"]) == worst)
+        missed = worst < limit[0] or worst > limit[1]
+        status = ("missed" if missed else "met") + (", stretch" if spec.get("stretch") else "")
+        unit = spec.get("unit", "")
+        lines.append(f"| {spec['name']} | {limit_text(limit)} {unit} | {round(worst, 4) + 0.0:.4g} {unit} | "
+                     f"{entry['where']} | {status} | {entry['netlist']} |".replace("  ", " "))
+    return "\n".join(lines) + "\n"
+
+
 def bench_rows(config, bench):
     """Rows judged run by run from one bench at the deck's defaults."""
     rows = []
@@ -291,7 +321,7 @@ def row_table(folder, config_path, bench, params, corners, title):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["crossed", "wake-min", "wake-delay", "wake-fast-low", "monte-carlo", "results"])
+    parser.add_argument("kind", choices=["crossed", "wake-min", "wake-delay", "wake-fast-low", "monte-carlo", "results", "summary"])
     parser.add_argument("runs", help="the spec folder of a signoff sim run")
     parser.add_argument("config", help="the configuration whose corners were run")
     parser.add_argument("output")
@@ -301,6 +331,8 @@ def main():
     title = arguments.kind + (" " + arguments.params.strip("_").replace("_", " = ") if arguments.params else "")
     if arguments.kind == "monte-carlo":
         text = monte_carlo(arguments.runs, arguments.config)
+    elif arguments.kind == "summary":
+        text = summary(arguments.runs, arguments.config)
     elif arguments.kind == "results":
         text = results(arguments.runs, arguments.config, arguments.params.strip("_") or "signoff run")
     elif arguments.kind in ("crossed", "wake-min"):

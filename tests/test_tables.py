@@ -128,3 +128,41 @@ def test_command_writes_nothing_without_runs(tmp_path):
     )
     assert done.returncode == 0, done.stderr
     assert output.read_text().splitlines()[0].endswith("(wake-delay phase = -90.0); not edited by hand")
+
+
+def write_values(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+    return str(path)
+
+
+def test_results_and_summary_pick_the_worst_in_either_order(tmp_path, monkeypatch):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(
+        'kind = "models"\nkit = "sky130"\n'
+        '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
+        '[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 1.6\ntemp = -40\n'
+        '[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 36\nunit = "dB"\n'
+        '[[spec]]\nname = "wake"\nfigure = "w.err_mv"\nmax = 10\nunit = "mV"\nsamples = 2\n'
+    )
+    monkeypatch.setattr(tables, "ROWS", [str(limits)])
+    forward = ["gain,tt,43,dB,extracted", "gain,ss,35.5,dB,extracted",
+               "wake,tt sample 1,3,mV,extracted", "wake,tt sample 2,12,mV,extracted", "wake,ss sample 1,4,mV,extracted"]
+    for order in (forward, forward[::-1]):
+        values = write_values(tmp_path / "values.csv", order)
+        rows = rows_of(tables.results(values, str(limits), "test"))
+        assert rows[1] == ["gain", ">= 36 dB", "43", "35.5 (misses)"]
+        assert rows[2] == ["wake", "<= 10 mV", "12 (misses)", "4"]
+        summary = tables.summary(values, str(limits)).splitlines()
+        assert summary[2].startswith("| gain | >= 36 dB | 35.5 dB | ss | missed |")
+        assert summary[3].startswith("| wake | <= 10 mV | 12 mV | tt sample 2 | missed |")
+
+
+def test_results_fail_on_a_missing_row_or_file(tmp_path):
+    values = write_values(tmp_path / "values.csv", ["gain_max,tt_027C_1v80,43,dB,extracted"])
+    with pytest.raises(MeasureError):
+        tables.results(values, os.path.join(ROOT, "signoff", "storvga.limits.toml"), "test")
+    with pytest.raises(MeasureError):
+        tables.summary(str(tmp_path / "none.csv"), os.path.join(ROOT, "signoff", "storvga.limits.toml"))
+    (tmp_path / "garbled.csv").write_text("a,b\n1,2\n")
+    with pytest.raises(MeasureError):
+        tables.summary(str(tmp_path / "garbled.csv"), os.path.join(ROOT, "signoff", "storvga.limits.toml"))

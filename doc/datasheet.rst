@@ -15,8 +15,10 @@ asserts ready.
 The gain chain (``vga_chain``) is drawn in Magic and every figure below that
 involves it comes from its extracted netlist. Bias, gain control, offset loop
 and output stage are simulated from their schematics with junction areas and
-estimated wire loads. Each table names the run that made its figures. None
-comes from the behavioural model, which does not exist yet.
+estimated wire loads. A Verilog-A model of the core, fitted at each corner
+from transistor runs, carries the records too long for CI. Each table names
+the run that made its figures and whether they are extracted, schematic or
+model figures.
 
 Ports
 -----
@@ -151,172 +153,36 @@ takes the first-stage load gates down by that gear's share.
 Performance
 -----------
 
-All figures in this section come from ``signoff run signoff/storvga.toml`` at
-commit 3ee87c3, with the chain extracted and nominal devices unless seeds
-are named. Gains are differential, from the 500 ohm source to the 0.5 pF
-loads, at 10 MHz.
+Every figure in this section comes from ``signoff run signoff/storvga.toml``
+at commit bdb1446, the run that ``make test`` makes. The chain is simulated
+from its extracted netlist (capacitance only) in every bench that contains
+it, and bias, gain control, offset loop and output stage from their
+schematics with junction areas and estimated wire loads. The rows
+model_gain and model_highpass are model figures, compared with those
+transistor runs. The logic rows come from the sequencer's own benches. Gains
+are differential, from the 500 ohm source to the 0.5 pF loads, at 10 MHz.
+A cell holds the worst value at that corner against the row's limit, which
+for a row with a statistic is abs(mean) + 3 sigma over its seeds. An empty
+cell is a corner that the row does not name, and "(misses)" marks a value
+outside the limit.
 
-.. list-table::
-   :header-rows: 1
+.. include:: tables/results.rst
 
-   * - Figure
-     - Limit
-     - tt 27 C 1.8 V
-     - ss -40 C 1.6 V
-     - ss 85 C 1.6 V
-     - ff -40 C 1.98 V
-     - ff 85 C 1.98 V
-   * - Maximum gain (dB)
-     - >= 36
-     - 43.0
-     - 41.1
-     - 42.8
-     - 41.6
-     - 42.8
-   * - Minimum gain (dB)
-     - <= 6
-     - -24.7
-     - -16.4
-     - -22.8
-     - -26.7
-     - -32.7
-   * - Smallest step of the 25-point control sweep (dB)
-     - >= -0.01
-     - -0.0002
-     - -0.0009
-     - -0.0001
-     - -0.0002
-     - 0.0000
-   * - -3 dB bandwidth (MHz)
-     - >= 120
-     - 183
-     - 180
-     - 160
-     - 221
-     - 184
-   * - Offset-loop corner (kHz)
-     - <= 100
-     - 44.4
-     - 29.5
-     - 34.4
-     - 50.4
-     - 50.2
-   * - Input noise at 10 MHz (nV/rtHz)
-     - <= 15
-     - 10.8
-     - 9.9
-     - 12.8
-     - 9.1
-     - 11.1
-   * - gmL (R || Rtri) of the worst stage at vctrl = vdd
-     - 1.3 to 1.9
-     - 1.55
-     - 1.65
-     - 1.57
-     - 1.53
-     - 1.49
-   * - Residual offset, 50 seeds, abs(mean) + 3 sigma (mV)
-     - <= 30
-     - 6.34
-     - 6.16
-     - 5.61
-     - 7.45
-     - 6.39
-   * - Mode step, 50 seeds, abs(mean) + 3 sigma (mV)
-     - <= 5
-     - 3.47
-     - 3.38
-     - 3.38
-     - 3.74
-     - 3.61
-   * - Integrator DC gain (dB)
-     - 
-     - 73.4
-     - 72.8
-     - 71.7
-     - 74.6
-     - 64.1
-   * - Wake gain error, worst of 5 seeds (dB)
-     - <= 1
-     - 0.097
-     - 0.364
-     - 0.152
-     - 0.075
-     - 0.250
-   * - Wake offset error, worst of 5 seeds (mV)
-     - <= 10
-     - 6.29
-     - 3.05
-     - 8.63
-     - 6.74
-     - 4.98
-   * - Gain after ready, whole macro (dB)
-     - >= 36
-     - 43.0
-     - 40.8
-     - 42.7
-     - 41.5
-     - 42.9
-   * - Bias start-up (ns)
-     - <= 500
-     - 270
-     - 377
-     - 291
-     - 243
-     - 407
-   * - Stage margin, estimate (deg)
-     - >= 45
-     - 65.5
-     - 65.5
-     - 65.5
-     - 65.5
-     - 65.5
-   * - Offset-loop margin (deg)
-     - >= 45
-     - 68.0
-     - 52.7
-     - 62.5
-     - 71.8
-     - 72.4
-   * - Integrator common-mode margin (deg)
-     - >= 45
-     - 58.2
-     - 47.0
-     - 55.2
-     - 59.5
-     - 61.2
-   * - Gain-control margin (deg)
-     - >= 45
-     - 65.0
-     - 65.7
-     - 69.3
-     - 59.4
-     - 67.0
-   * - Output 1 dB compression at 1.6 V (Vppd, stretch)
-     - >= 0.4
-     - 0.36
-     - 0.25
-     - 0.40
-     - 0.28
-     - 0.44
-
-The residual offset at ss -40 C 1.6 V is the specification's offset row,
-and the same 50 seeds are run at every corner for the project's own row.
-Active power at tt, maximum gain, vdd pin and the 20 uA reference: 6.37 mW.
-Power-down current with the clock running: 0.0023 uA at tt and 0.25 uA at
-ff 85 C (stretch), both without the sequencer, which was co-simulated in that
-run. With the synthesised sequencer in kit cells at transistor level, the
-power bench alone reads 0.0031 uA at tt and 0.26 uA at ff 85 C, and 6.38 mW
-active at tt. Ready rises 1.63 us after en at every corner. Compression misses the 0.4 Vppd stretch row at three corners, because
-the followers' output common mode (0.34 to 0.51 V at the crossed corners)
-leaves little room below it. Stage margins marked as estimates come
-from closed-loop peaking through the two-pole relation, which reads 65.5 deg
-for a response with no peaking. The operating point of the noise deck at
-ff -40 C converged only through ngspice's transient fallback, which the
-sign-off prints as a note. That figure (9.1 nV/rtHz) sits with the others.
-The wake deck now caps its step at 1 ns instead of 0.25 ns. Three runs
-compared at both caps (tt sample 3, and ss -40 C and ff 85 C with 2 mV at
-the source, sample 5) moved by at most 0.05 mV and 0.0002 dB.
+Active power at tt, maximum gain, vdd pin and the 20 uA reference, is
+6.38 mW. The power-down current with the clock running is 0.0031 uA at tt
+and 0.26 uA at ff 85 C (stretch), with the synthesised sequencer in kit cells
+at transistor level, so the figure includes its flops. The power deck sets
+``.option trtol=1``, because with the default step control the flops lost
+their state at ff 85 C (Design failures, "Sequencer flops lost their state
+at ff 85 C"). Ready rises 1.63 us after en at every corner. Compression
+misses the 0.4 Vppd stretch row at three corners (0.25 Vppd at ss -40 C
+1.6 V), because the followers' output common mode leaves little room below
+it. Stage margins are estimates from closed-loop peaking through the
+two-pole relation, which reads 65.5 deg for a response with no peaking, so
+that figure is a lower bound. The operating point of the noise deck at one
+corner converged only through ngspice's transient fallback, which the
+sign-off prints as a note. The rows wake_offset_mixer and wake_offset_range
+miss and stand in ``signoff/pending`` (Offset loop and wake).
 
 .. image:: figures/gain_vctrl.png
 
@@ -324,62 +190,194 @@ the source, sample 5) moved by at most 0.05 mV and 0.0002 dB.
 
 .. image:: figures/wake.png
 
-The figures are drawn by ``doc/plots.py`` from the run folders of the signoff
-run named above.
+The figures are drawn by ``make plots`` from the run folders of the same run.
 
 Offset loop and wake
 --------------------
 
-The rows below are the project's own, from the same signoff run. The offset
-loop holds the residual offset and the mode step at every corner with
-mismatch, and with the load-gate kick and the later gear drops it meets the
-specification's wake offset at every corner. With 2 mV at the source it
+The project holds the offset loop to rows of its own beside the
+specification's: the residual offset and the mode step at every corner with
+50 seeds (offset_corners, mode_step), the gain-control end point and its
+loops (gain_window, ctrl_stability), and two harder wake cases
+(wake_offset_mixer, wake_offset_range). Their figures are in the results
+table above. With the load-gate kick and the later gear drops the loop meets
+the specification's wake offset at every corner. With 2 mV at the source it
 misses 10 mV at the slow corners, and it cannot slew the whole correction
 range within the wake, because the chain clips at about 0.25 V and the fast
 loop sees no more than that. Slew boosters brought the range within 17 to
 33 mV but drove the fast loop into a limit cycle near the null, so none was
-kept (Design failures, "Whole correction range too slow to acquire").
-Both rows stand open in ``signoff/pending``
-with the figures below.
+kept (Design failures, "Whole correction range too slow to acquire"). Both
+rows stand open in ``signoff/pending`` with their best figures after three
+or more recorded attempts.
+
+Behavioural model
+-----------------
+
+``veriloga/storvga.va`` (module ``storvga_model``, compiled by OpenVAF with
+``make osdi``) has the pins of ``storvga_core`` and can replace it in any
+deck. It is written in continuous time only. Each fast group, the mute and
+bias_en are read as levels relative to vdd.
+
+Gain against control
+   The triode gate follows vctrl up to the limit, vtri = vctrl -
+   softplus(vctrl - vlim). The element conductance relative to 1/R is
+   x = triode_k * softplus(vtri - triode_vt)^triode_alpha, an alpha-power
+   law. Each of the four stages gives (1/(1 + x) - load_ratio) /
+   (1 - load_ratio) of its top gain, which is gm1 (R || Rtri - 1/gmL)
+   normalised, and the chain gives gain_max_db at vctrl = 0.
+
+Bandwidth
+   A pole-zero doublet (shelf_pole_hz, shelf_zero_hz) and two equal
+   second-order sections (pole_hz, pole_q).
+
+Offset loop
+   An integrator state is subtracted at the output of stage 1. Its rate sets
+   the high-pass corner at maximum gain to loop_hz in normal mode, and each
+   fast group k adds gear_k times loop_hz while it is high. While bias_en is
+   low the state returns to zero, as the integrator capacitors are held.
+
+Compression
+   The output is out_swing * tanh(v / out_swing) about out_cm.
+
+Power-down ramp
+   A state follows bias_en with the time constant ramp_s. Gain, output
+   common mode and the supply current, i_down + (i_active - i_down) times the
+   state, follow it. The reference pin is a resistor iref_r.
+
+The command bench ``model`` (``benches/model.py``) fits every parameter at
+the corner under test. It runs two decks on the transistor core, with the
+chain extracted and the other blocks from their schematics: an AC deck
+(operating point, the 25-point control sweep at 10 MHz, the response at
+vctrl = 0 from 100 Hz to 3 GHz, and the loop corner with four, three, two,
+one and no fast groups on) and a transient (power-down, release with the
+fast groups on, then a stepped 10 MHz tone in normal mode). It then runs the
+same two decks on the model with the fitted card and prints the gain at
+vctrl = 0, vdd/4, vdd/2, 3 vdd/4 and vdd for both, each comparison, and
+gain_err_db, the largest gain difference at those five points.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Figure
-     - Limit
-     - Worst
-     - Status
-   * - offset_corners
-     - residual offset, 50 seeds at every corner
-     - within 30 mV
-     - 7.45 mV at ff_m40C_1v98
-     - met
-   * - mode_step
-     - normal less fast-mode offset, 50 seeds at every corner
-     - within 5 mV
-     - 3.74 mV at ff_m40C_1v98
-     - met
-   * - gain_window
-     - gmL (R || Rtri) of the worst stage at vctrl = vdd
-     - 1.3 to 1.9
-     - 1.49 to 1.65
-     - met
-   * - ctrl_stability
-     - replica loop and vtri buffer margin
-     - >= 45 deg
-     - 59.4 deg at ff_m40C_1v98
-     - met
-   * - wake_offset_mixer
-     - wake offset error, 2 mV and a 0.25 mV tone at 2.0173 MHz at the source, 5 seeds at every corner
-     - <= 10 mV
-     - 14.97 mV at ss_m40C_1v60, 2 of 25 runs outside (11.1 mV at ss_085C_1v60)
-     - open
-   * - wake_offset_range
-     - wake offset error, 28 mV of either sign at the source, nominal devices
-     - <= 10 mV
-     - 303.9 mV at ff_085C_1v98, every run outside
-     - open
+   * - Parameter
+     - Fitted from
+   * - gain_max_db, load_ratio, triode_k, triode_vt, triode_alpha, triode_knee, vlim, vlim_knee
+     - least squares in dB on the 25-point control sweep, started at the vlim that the deck reads
+   * - pole_hz, pole_q, shelf_pole_hz, shelf_zero_hz
+     - least squares on the response at vctrl = 0, from a third of 10 MHz down to 12 dB below the 10 MHz gain
+   * - loop_hz, gear1 to gear4
+     - the loop corner with no group on, and the step in corner as each group comes on, group 4 first
+   * - out_swing
+     - the output 1 dB compression point of the stepped tone, through the tanh describing function
+   * - out_cm, i_active
+     - averages over 1.5 to 1.8 us of the transient, awake in normal mode
+   * - i_down
+     - the supply current in power-down
+   * - ramp_s
+     - the last crossing of 63 % of the settled supply current after bias_en rises
+   * - iref_r
+     - the reference pin voltage at 20 uA
+
+The table below compares transistors and model at each corner of the signoff
+run named in Performance. Both sides are read by the same deck and the same
+code. The loop corners of the gears are read 3 dB below the largest gain in
+band, while the specification's corner is read against the 10 MHz gain, so
+the transistors' loop corner in this table is 2 to 7 % below the model's.
+The model's 1 dB compression comes out up to 8 % below the transistors',
+because a tanh stage compresses more gradually than the followers. Its
+third-order products therefore follow from that fit alone and are no
+transistor figure.
+
+.. include:: tables/model_agreement.rst
+
+Model records
+~~~~~~~~~~~~~
+
+``make model-temp`` runs the model bench at tt 1.8 V at -40, -10, 27, 55 and
+85 C, so each card is fitted from transistor runs at its own temperature,
+and then sweeps the model over vctrl in 97 points at 10 MHz. The table and
+figure are from that target at commit 46e665e, with the chain extracted and
+the other blocks from their schematics.
+
+.. include:: tables/model_temp.rst
+
+.. image:: figures/model_gain_temp.png
+
+``make two-tone`` (same commit) fits a card at tt 27 C and drives the model with two tones
+at 9 and 11 MHz, each of the amplitude in the first column, in normal mode at
+maximum gain. The products at 7 and 13 MHz are read by one-bin DFTs over 1
+to 3 us. The intercepts are extrapolated from each point at slopes 1 and 3.
+In the weakly compressed region (0.2 to 0.4 mV per tone at the source) the
+model gives an input intercept of about 3.7 to 3.8 mV peak per tone and an
+output intercept of about 0.52 V peak. These are model figures only.
+
+.. include:: tables/two_tone.rst
+
+.. image:: figures/two_tone.png
+
+Sequencer logic
+---------------
+
+The sequencer has its own testbench around the model (bench ``seq_bench``),
+a reset test in Icarus (bench ``seq_reset``) and one script through the
+stock OpenROAD flow (bench ``seq_flow``). All three run once, at the typical
+corner, because logic has no process corner.
+
+``seq_bench`` wires the co-simulated sequencer into ``storvga`` itself, with
+the kit and2 clock gate and output buffers at transistor level, and puts the
+model with its default parameters in place of the core. The clock is 20 MHz
+with 1 ns edges, and the inputs see a 0.25 mV tone at 10 MHz through 500 ohm
+per side. Two transients of 41.4 us each run one full wake and then wakes cut
+by en, or by rst_n, after every gated clock cycle from before the first
+synchroniser edge to three cycles after ready. On the buffered nets at the
+model's pins the bench checks that every edge of the wake table lands on its
+own gated clock edge and within 5 ns of it, that the groups fall in the
+order 1 to 4, that ready rises only once every fast group is below 10 % of
+vdd, that gain and output common mode are settled after ready, and that
+every output is below 10 % of vdd within 5 ns of en or rst_n falling and
+stays there. A clear that waited for the next clock edge would arrive 15 ns
+after the cut, and with en low the gated clock never comes. The expected
+table is written into ``storvga/sequence.py`` from this datasheet, not read
+from the RTL.
+
+``seq_reset`` holds one sequencer in reset and another with en low, each
+behind a clock gate, then wakes both and drops en, and counts the output bits
+that are X or Z at 42 sampling points. ``GEAR_END`` is one flat vector with a
+byte for each group, group 1 in the lowest byte, because Icarus reads no
+array parameter.
+
+``seq_flow`` takes the sequencer to a routed 50 um square on sky130hd
+(``flow/``). The flow repairs and times it at the kit's ss -40 C 1.6 V and
+ff -40 C 1.95 V views, the fastest the kit has, with a 0.1 ns hold margin.
+Each corner is then timed alone on the parasitics extracted from the routed
+layout, with 5 % early and late derates. The clock is 20 MHz with 0.2 ns
+uncertainty, and the outputs must settle 10 ns before the next edge. The clear
+from rst_n and en needs no hold check and must reach every flop within 10 ns,
+because its release passes the synchroniser. The setup figure is set by that
+bound. Clocked paths keep at least 37 ns.
+
+The figures of the three benches stand with the rows logic_bench,
+logic_reset, logic_route, logic_setup and logic_hold in the results table of
+Performance.
+
+Long Monte Carlo
+----------------
+
+``make monte-carlo`` runs op_offset with 1000 fixed seeds at every corner,
+and the wake deck with 50 seeds at ss 85 C 1.6 V, the corner of its worst
+offset error in the signoff run, and records spread and yield against the
+limits. The table comes from the target's two ``signoff sim`` commands at
+commit 26f3cc0, whose circuit is the one of the commit above, with the chain
+extracted and the other blocks from their schematics. The wake part ran on
+two cores beside the offset part, and ``doc/tables.py`` wrote the table.
+
+.. include:: tables/monte_carlo.rst
+
+Every seed is within its limit. The residual offset keeps abs(mean) +
+3 sigma within 6.8 mV at every corner (worst seed 9.25 mV at ff -40 C), and
+the mode step within 3.4 mV. The wake rows hold every seed, at most 9.65 mV of
+offset error and 0.276 dB of gain error. Their spread is wide, though: the
+offset error's mean plus three sigma is 12.3 mV, so a larger draw can be
+expected to show seeds beyond 10 mV although none of these 50 did.
 
 Crossed corners
 ---------------
@@ -446,6 +444,45 @@ without mismatch there is no offset to settle, and its gain after ready
 
 .. include:: tables/wake_fast_low.rst
 
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults/`` that the sign-off applies to a copy
+of the sources before it reruns the named row at every corner that the row
+names. The row must then fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - ``replica_triode_body_on_vss.patch``
+     - the replica triodes of ``vga_ctrl`` drawn outside their isolated p-well, bodies on vss
+     - gain_window (``signoff/storvga.toml``)
+   * - ``integrator_caps_halved.patch``
+     - the integrator's Miller capacitors drawn 50 um long instead of 100 um
+     - model_highpass, the model's loop corner (``signoff/storvga.toml``)
+   * - ``ready_at_last_gear.patch``
+     - ready compared with the last gear step instead of READY_AT
+     - logic_bench (``signoff/storvga.toml``)
+   * - ``pair_drains_crossed.patch``
+     - the A quarters of every input pair wired to the other side's fold node in the layout
+     - LVS of the chain (``signoff/vga_chain.toml``)
+
+In the signoff run at commit bdb1446 every fault was caught. With the
+replica triodes on vss, gmL (R || Rtri) of the worst stage reads 0.72 to 1.07
+against 1.3 to 1.9. With the Miller capacitors halved, the model's loop corner
+reads 61.5 to 107.6 kHz and misses the 100 kHz limit at ff -40 C and
+ff 85 C (104.3 and 107.6 kHz), while its gain still agrees with the
+transistors within 0.013 dB, because the model is fitted to the faulty
+circuit. With ready compared with the last gear step, the sequencer bench
+counts 28 failed checks.
+
+``fast_groups_low.patch`` is not a sign-off fault. ``make wake-checks``
+applies it to show that the wake rows can fail (Delayed tone and fast mode
+tied low).
+
 Blocks
 ------
 
@@ -511,49 +548,9 @@ Output stage (``vga_outbuf``)
 Sequencer (``storvga_seq``)
    Fourteen flops: a two-flop synchroniser for the release of the clear, a
    5-bit cycle counter and seven outputs, all cleared at once when en or
-   rst_n falls. ``GEAR_END`` is one flat vector with a byte for each group,
-   group 1 in the lowest byte, because Icarus reads no array parameter. The
-   sequencer is co-simulated through d_cosim with Verilator in every bench
-   except the power bench, which runs the netlist of the flow's synthesis
-   step as 52 kit cells at transistor level (``make sequencer``).
-
-Sequencer logic
----------------
-
-The stock OpenROAD flow takes the sequencer to a routed 50 um square on
-sky130hd (``flow/``, bench ``seq_flow``), and a testbench checks it in
-Icarus from reset (bench ``seq_reset``). The flow repairs and times it at
-the kit's ss -40 C 1.6 V and ff -40 C 1.95 V views, with a 0.1 ns hold
-margin. Each corner is then timed alone on the parasitics extracted from the
-routed layout, with 5% early and late derates. The clock is 20 MHz with
-0.2 ns uncertainty, and the outputs must settle 10 ns before the next edge.
-The clear from rst_n and en needs no hold check and must reach every flop
-within 10 ns, because its release passes the synchroniser. The reset test
-holds one sequencer in reset and another with en low, each behind the clock
-gate, then wakes both and drops en, and counts output bits that are X or Z.
-Figures come from each bench alone after commit 3ee87c3.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Check
-     - Limit
-     - Figure
-   * - Outputs unknown after reset, Icarus
-     - 0
-     - 0
-   * - Detailed-route violations
-     - 0
-     - 0
-   * - Worst setup slack, slow and fast corners
-     - >= 0 ns
-     - 9.36 ns
-   * - Worst hold slack, slow and fast corners
-     - >= 0 ns
-     - 0.095 ns
-
-The setup figure is set by the bound on the clear. Clocked paths keep at
-least 37 ns.
+   rst_n falls. It is co-simulated through d_cosim with Verilator in every
+   bench except the power bench, which runs the netlist of the flow's
+   synthesis step as 52 kit cells at transistor level (``make sequencer``).
 
 Layout and area
 ---------------
@@ -563,9 +560,19 @@ kit's device generators. Every stage has an ABBA common-centroid input pair
 with dummies, loads and triodes interleaved, and the two halves mirrored about
 one axis. Triodes and followers sit in isolated p-wells inside deep n-well,
 with substrate and well ties. ``signoff run signoff/vga_chain.toml`` at commit
-3ee87c3 passes DRC, LVS, extraction and the chain's own gain row
-(41.1 to 42.9 dB extracted, at least 36 dB) and reports an area of
-32,540 um2. The other blocks are not drawn, and the area of the whole macro
-is not estimated yet.
+bdb1446 passes DRC, LVS, extraction, the layout fault and the chain's own
+gain row (41.1 to 42.9 dB extracted, at least 36 dB) and reports an area of
+32,540 um2.
 
 .. image:: figures/chain_layout.png
+
+The other blocks are not drawn. ``make area`` estimates them from the
+device footprint of their schematic netlists (gate width times gate length
+plus the diffusion beside it, resistor body plus contact heads) at the
+chain's own ratio of drawn area to device footprint, with MIM capacitors
+counted once at their drawn size, and takes the sequencer from the Liberty
+area of its 52 kit cells. It reads the chain's area from the report of
+``signoff run signoff/vga_chain.toml`` at commit bdb1446. The estimate
+leaves out the top-level wiring between the blocks.
+
+.. include:: tables/area.rst

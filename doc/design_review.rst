@@ -93,7 +93,9 @@ Plan review
      - Fast settling is about 90 times slower at minimum gain.
      - moderate
      - None. Wake figures are defined at maximum gain.
-     - not built yet (a make target at vctrl = vdd)
+     - make wake-min at commit 1c2b531: on nominal devices the gain is within
+       0.57 dB 2 us after en at every corner; with mismatch the seeds read
+       1.9 to 23.6 dB of gain error, recorded in the datasheet
    * - R10
      - Bandwidth margin at ss 85 C was 1 to 7%.
      - moderate

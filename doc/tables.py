@@ -186,6 +186,30 @@ def monte_carlo(folder, config):
     return "\n".join(lines) + "\n"
 
 
+# what each bench simulates: the chain is drawn, the other analog blocks are schematics
+BASIS = {
+    "ac_gain": "chain extracted",
+    "noise": "chain extracted",
+    "op_offset": "chain extracted",
+    "wake": "chain extracted",
+    "power": "chain extracted",
+    "stb": "chain extracted",
+    "compression": "chain extracted",
+    "startup": "schematic",
+    "model": "model, fitted to chain extracted",
+    "seq_bench": "model with kit cells",
+    "seq_reset": "RTL, Icarus",
+    "seq_flow": "routed layout",
+}
+
+
+def basis(spec):
+    bench = spec["figure"].split(".")[0]
+    if bench not in BASIS:
+        raise MeasureError(f"no basis is known for bench {bench} of row {spec['name']}")
+    return BASIS[bench]
+
+
 def results(values_path, config_path, label):
     """Every row of a signoff run at every corner: the worst value against the row's limit, or its statistic."""
     corners = corner_names(load(config_path), config_path)
@@ -199,7 +223,7 @@ def results(values_path, config_path, label):
         raise MeasureError(f"cannot read {values_path}: {error}") from error
     if not entries or set(entries[0]) != {"row", "where", "value", "unit", "netlist"}:
         raise MeasureError(f"{values_path} is not a values table of signoff")
-    lines = header(label, ["row", "limit"] + corners)
+    lines = header(label, ["row", "limit", "basis"] + corners)
     for spec in specs:
         found = [entry for entry in entries if entry["row"] == spec["name"]]
         if not found:
@@ -207,7 +231,7 @@ def results(values_path, config_path, label):
         limit = (spec.get("min", -math.inf), spec.get("max", math.inf))
         unit = spec.get("unit", "")
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
-        lines += [f"   * - {name}", f"     - {limit_text(limit)} {unit}".rstrip()]
+        lines += [f"   * - {name}", f"     - {limit_text(limit)} {unit}".rstrip(), f"     - {basis(spec)}"]
         for corner in corners:
             here = [entry for entry in found if entry["where"].split(",")[0].split()[0] == corner and entry["value"]]
             statistic = [entry for entry in here if "sigma of" in entry["where"]]
@@ -232,7 +256,7 @@ def summary(values_path, config_path):
         raise MeasureError(f"cannot read {values_path}: {error}") from error
     if not entries or set(entries[0]) != {"row", "where", "value", "unit", "netlist"}:
         raise MeasureError(f"{values_path} is not a values table of signoff")
-    lines = ["| row | limit | worst | where | status | netlist |", "|---|---|---|---|---|---|"]
+    lines = ["| row | limit | worst | where | status | basis |", "|---|---|---|---|---|---|"]
     for spec in specs:
         found = [entry for entry in entries if entry["row"] == spec["name"] and entry["value"]]
         if not found:
@@ -246,7 +270,7 @@ def summary(values_path, config_path):
         status = ("missed" if missed else "met") + (", stretch" if spec.get("stretch") else "")
         unit = spec.get("unit", "")
         lines.append(f"| {spec['name']} | {limit_text(limit)} {unit} | {round(worst, 4) + 0.0:.4g} {unit} | "
-                     f"{entry['where']} | {status} | {entry['netlist']} |".replace("  ", " "))
+                     f"{entry['where']} | {status} | {basis(spec)} |".replace("  ", " "))
     return "\n".join(lines) + "\n"
 
 

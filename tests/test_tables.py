@@ -141,8 +141,8 @@ def test_results_and_summary_pick_the_worst_in_either_order(tmp_path, monkeypatc
         'kind = "models"\nkit = "sky130"\n'
         '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
         '[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 1.6\ntemp = -40\n'
-        '[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 36\nunit = "dB"\n'
-        '[[spec]]\nname = "wake"\nfigure = "w.err_mv"\nmax = 10\nunit = "mV"\nsamples = 2\n'
+        '[[spec]]\nname = "gain"\nfigure = "ac_gain.gain_db"\nmin = 36\nunit = "dB"\n'
+        '[[spec]]\nname = "wake"\nfigure = "wake.err_mv"\nmax = 10\nunit = "mV"\nsamples = 2\n'
     )
     monkeypatch.setattr(tables, "ROWS", [str(limits)])
     forward = ["gain,tt,43,dB,extracted", "gain,ss,35.5,dB,extracted",
@@ -150,8 +150,8 @@ def test_results_and_summary_pick_the_worst_in_either_order(tmp_path, monkeypatc
     for order in (forward, forward[::-1]):
         values = write_values(tmp_path / "values.csv", order)
         rows = rows_of(tables.results(values, str(limits), "test"))
-        assert rows[1] == ["gain", ">= 36 dB", "43", "35.5 (misses)"]
-        assert rows[2] == ["wake", "<= 10 mV", "12 (misses)", "4"]
+        assert rows[1] == ["gain", ">= 36 dB", "chain extracted", "43", "35.5 (misses)"]
+        assert rows[2] == ["wake", "<= 10 mV", "chain extracted", "12 (misses)", "4"]
         summary = tables.summary(values, str(limits)).splitlines()
         assert summary[2].startswith("| gain | >= 36 dB | 35.5 dB | ss | missed |")
         assert summary[3].startswith("| wake | <= 10 mV | 12 mV | tt sample 2 | missed |")

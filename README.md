@@ -32,74 +32,74 @@ netlist. The design is described in `doc/datasheet.rst`, its review in
 
 ## Results
 
-Figures come from `signoff run signoff/storvga.toml` at commit 3ee87c3.
-Rows whose bench contains the gain chain use its extracted netlist, with
-bias, gain control, offset loop and output stage from their schematics
-(marked "chain extracted"); the others are schematic simulations. No figure
-comes from the model yet. The worst corner is the one that sets the figure.
+Figures come from `signoff run signoff/storvga.toml` at commit bdb1446, the
+run that `make test` makes. Rows whose bench contains the gain chain use its
+extracted netlist, with bias, gain control, offset loop and output stage from
+their schematics; signoff's netlist column says "extracted" for those runs.
+model_gain and model_highpass are figures of the Verilog-A model, fitted at
+each corner from transistor runs of the same bench. The table gives each
+row's worst figure and where it occurs; `doc/datasheet.rst` gives every
+corner.
 
-| row | limit | figure | worst corner | status |
-|---|---|---|---|---|
-| gain_max | >= 36 dB | 41.1 dB (41.1 to 43.0) | ss_m40C_1v60 | met, chain extracted |
-| gain_min | <= 6 dB | -16.4 dB (-32.7 to -16.4) | ss_m40C_1v60 | met, chain extracted |
-| gain_monotonic | >= -0.01 dB | -0.0009 dB | ss_m40C_1v60 | met, chain extracted |
-| bandwidth | >= 120 MHz | 160 MHz (160 to 221) | ss_085C_1v60 | met, chain extracted |
-| highpass | <= 100 kHz | 50.4 kHz (29.5 to 50.4) | ff_m40C_1v98 | met, chain extracted |
-| noise | <= 15 nV/rtHz | 12.8 nV/rtHz (9.1 to 12.8) | ss_085C_1v60 | met, chain extracted |
-| offset | within 30 mV, \|mean\| + 3 sigma, 50 seeds | 6.16 mV | ss_m40C_1v60 | met, chain extracted |
-| wake_gain | <= 1 dB, 5 seeds | 0.364 dB | ss_m40C_1v60 | met, chain extracted |
-| wake_offset | <= 10 mV, 5 seeds | 8.63 mV | ss_085C_1v60 | met, chain extracted |
-| bias_startup | <= 500 ns | 407 ns (243 to 407) | ff_085C_1v98 | met, schematic |
-| function_typical | >= 36 dB | 43.0 dB | tt_027C_1v80 | met, chain extracted |
-| function | >= 36 dB | 40.8 dB (40.8 to 43.0) | ss_m40C_1v60 | met, chain extracted |
-| power_active | <= 8 mW | 6.37 mW | tt_027C_1v80 | met, chain extracted |
-| pd_current | <= 1 uA | 0.0023 uA | tt_027C_1v80 | met, chain extracted |
-| stage_stability | >= 45 deg | 65.5 deg, an estimate from peaking | every corner | met, chain extracted |
-| loop_stability | >= 45 deg | 52.7 deg (52.7 to 72.4) | ss_m40C_1v60 | met, chain extracted |
-| cmfb_stability | >= 45 deg | 47.0 deg (47.0 to 61.2) | ss_m40C_1v60 | met, chain extracted |
-| model_gain | <= 1 dB | no model yet | | pending |
-| logic_bench | 0 | not built yet | | pending |
-| logic_reset | 0 | built after that commit | | see below |
-| logic_route, logic_setup, logic_hold | 0, >= 0 ns | built after that commit | | see below |
-| p1db (stretch) | >= 0.4 Vppd at 1.6 V | 0.25 Vppd (0.25 to 0.44) | ss_m40C_1v60 | missed, gates nothing |
-| pd_current_fast_hot (stretch) | <= 5 uA | 0.25 uA | ff_085C_1v98 | met |
-| gain_window (own) | 1.3 to 1.9 | 1.49 (1.49 to 1.65) | ff_085C_1v98 | met, chain extracted |
-| ctrl_stability (own) | >= 45 deg | 59.4 deg | ff_m40C_1v98 | met, chain extracted |
-| offset_corners (own) | within 30 mV, \|mean\| + 3 sigma, 50 seeds | 7.45 mV | ff_m40C_1v98 | met, chain extracted |
-| mode_step (own) | within 5 mV, \|mean\| + 3 sigma, 50 seeds | 3.74 mV | ff_m40C_1v98 | met, chain extracted |
-| wake_offset_mixer (own) | <= 10 mV with 2 mV at the source, 5 seeds | 14.97 mV | ss_m40C_1v60 | pending |
-| wake_offset_range (own) | <= 10 mV with 28 mV at the source | 303.9 mV | ff_085C_1v98 | pending |
+| row | limit | worst | where | status | basis |
+|---|---|---|---|---|---|
+| gain_max | >= 36 dB | 41.12 dB | ss_m40C_1v60 | met | chain extracted |
+| gain_min | <= 6 dB | -16.42 dB | ss_m40C_1v60 | met | chain extracted |
+| gain_monotonic | >= -0.01 dB | -0.0009 dB | ss_m40C_1v60 | met | chain extracted |
+| bandwidth | >= 120 MHz | 159.8 MHz | ss_085C_1v60 | met | chain extracted |
+| highpass | <= 100 kHz | 50.41 kHz | ff_m40C_1v98 | met | chain extracted |
+| noise | <= 15 nV/rtHz | 12.83 nV/rtHz | ss_085C_1v60 | met | chain extracted |
+| offset | -30 to 30 mV | 6.163 mV | ss_m40C_1v60, 3sigma of 50 samples | met | chain extracted |
+| wake_gain | <= 1 dB | 0.3645 dB | ss_m40C_1v60 sample 5 | met | chain extracted |
+| wake_offset | <= 10 mV | 8.658 mV | ss_085C_1v60 sample 2 | met | chain extracted |
+| bias_startup | <= 500 ns | 406.9 ns | ff_085C_1v98 | met | schematic |
+| function_typical | >= 36 dB | 42.99 dB | tt_027C_1v80 | met | chain extracted |
+| function | >= 36 dB | 40.85 dB | ss_m40C_1v60 | met | chain extracted |
+| power_active | <= 8 mW | 6.378 mW | tt_027C_1v80 | met | chain extracted |
+| pd_current | <= 1 uA | 0.0031 uA | tt_027C_1v80 | met | chain extracted |
+| stage_stability | >= 45 deg | 65.53 deg | tt_027C_1v80 | met | chain extracted |
+| loop_stability | >= 45 deg | 52.7 deg | ss_m40C_1v60 | met | chain extracted |
+| cmfb_stability | >= 45 deg | 46.95 deg | ss_m40C_1v60 | met | chain extracted |
+| model_gain | <= 1 dB | 0.0057 dB | ff_085C_1v98 | met | model, fitted to chain extracted |
+| logic_bench | <= 0 | 0 | tt_027C_1v80 | met | model with kit cells |
+| logic_reset | <= 0 | 0 | tt_027C_1v80 | met | RTL, Icarus |
+| logic_route | <= 0 | 0 | tt_027C_1v80 | met | routed layout |
+| logic_setup | >= 0 ns | 9.362 ns | tt_027C_1v80 | met | routed layout |
+| logic_hold | >= 0 ns | 0.0949 ns | tt_027C_1v80 | met | routed layout |
+| p1db | >= 0.4 Vppd | 0.2535 Vppd | ss_m40C_1v60 vdd=1.6 | missed, stretch | chain extracted |
+| pd_current_fast_hot | <= 5 uA | 0.2635 uA | ff_085C_1v98 | met, stretch | chain extracted |
+| gain_window | 1.3 to 1.9 | 1.495 | ff_085C_1v98 | met | chain extracted |
+| ctrl_stability | >= 45 deg | 59.43 deg | ff_m40C_1v98 | met | chain extracted |
+| offset_corners | -30 to 30 mV | 7.447 mV | ff_m40C_1v98, 3sigma of 50 samples | met | chain extracted |
+| mode_step | -5 to 5 mV | 3.74 mV | ff_m40C_1v98, 3sigma of 50 samples | met | chain extracted |
+| wake_offset_mixer | <= 10 mV | 14.96 mV | ss_m40C_1v60 ftone=2.0173meg srcos=2m sample 5 | missed | chain extracted |
+| wake_offset_range | <= 10 mV | 303.9 mV | ff_085C_1v98 ftone=2.0173meg srcos=-28m | missed | chain extracted |
+| model_highpass | <= 100 kHz | 53.73 kHz | ff_085C_1v98 | met | model, fitted to chain extracted |
 
-The stage margin is derived from the closed-loop peaking of each stage
-through the two-pole relation. A response with no peaking reads 65.5 deg,
-so that figure is a lower bound. Everything that is not met or not built
-stands in `signoff/pending` with its reason and best figure, and `make test`
-prints it. The power-down figures in the table leave out the sequencer's
-leakage, because it was co-simulated at that commit.
-
-The sequencer's own rows and the power bench with the synthesised sequencer
-were run later, each bench alone with `signoff sim`:
-
-| row | limit | figure | where | status |
-|---|---|---|---|---|
-| logic_reset | 0 | 0 unknown outputs | Icarus | met |
-| logic_route | 0 | 0 violations | routed by the stock OpenROAD flow | met |
-| logic_setup | >= 0 ns | 9.36 ns | ss -40 C 1.6 V and ff -40 C 1.95 V Liberty, 5% derate | met |
-| logic_hold | >= 0 ns | 0.095 ns | the same | met |
-| pd_current | <= 1 uA | 0.0031 uA | tt_027C_1v80, sequencer in kit cells | met |
-| power_active | <= 8 mW | 6.38 mW | tt_027C_1v80, sequencer in kit cells | met |
-| pd_current_fast_hot (stretch) | <= 5 uA | 0.26 uA | ff_085C_1v98, sequencer in kit cells | met |
+The model's figures are compared with transistors in the datasheet. The
+stage margin is derived from the closed-loop peaking of each stage through
+the two-pole relation; a response with no peaking reads 65.5 deg, so that
+figure is a lower bound. The power bench runs the synthesised sequencer as
+kit cells at transistor level, so the power-down figures include its flops.
+The stretch row p1db misses at three corners and gates nothing. The own rows
+wake_offset_mixer and wake_offset_range miss after three or more recorded
+attempts each and stand in `signoff/pending` with their best figures, which
+`make test` prints, together with the crossed-corner cases that are still
+open. The records too long for CI (long Monte Carlo, the model over
+temperature and its two-tone test, crossed corners, the minimum-gain and
+delayed-tone wakes) are make targets, recorded in the datasheet.
 
 The chain alone (`signoff run signoff/vga_chain.toml`, same commit) passes
-DRC, LVS and extraction, meets its gain row at 41.1 to 42.9 dB extracted and
-covers 32,540 um2.
+DRC, LVS, extraction and its layout fault, meets its gain row at 41.1 to
+42.9 dB extracted and covers 32,540 um2. The whole macro is estimated at
+about 0.18 mm2 (`make area`).
 
 ## Building and testing
 
 The machine needs ngspice (with d_cosim and vlnggen), xschem, Magic,
 Verilator, Icarus Verilog, Yosys (with read_slang), OpenROAD and
 OpenROAD-flow-scripts (under `FLOW_HOME`, by default `/opt/orfs/flow`),
-Python 3.11 or later with numpy, pytest and matplotlib, the SKY130 PDK under
+OpenVAF, Python 3.11 or later with numpy, scipy, pytest and matplotlib, the SKY130 PDK under
 `PDK_ROOT`, and the sign-off command `signoff`, which judges every row of the
 specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. While rows or parts stand in `signoff/pending`, the verdict of
@@ -121,6 +121,11 @@ gate. Other targets:
 | `make crossed` | each block's shortest bench at eight crossed corners, into `doc/tables/crossed.rst` |
 | `make wake-min` | the wake deck at vctrl = vdd at every corner, into `doc/tables/wake_min.rst` |
 | `make wake-checks` | the locked wake rows with the tone delayed by a quarter period at every corner, and the wake at tt with the fast groups tied low in a patched copy, into `doc/tables/wake_delay.rst` and `doc/tables/wake_fast_low.rst` |
+| `make monte-carlo` | op_offset with 1000 seeds at every corner and the wake deck with 50 seeds at ss 85 C 1.6 V, into `doc/tables/monte_carlo.rst` |
+| `make model-temp` | the model bench at tt over -40 to 85 C and the model's control sweep on each card, into `doc/tables/model_temp.rst` and `doc/figures/model_gain_temp.png` |
+| `make two-tone` | the model's two-tone test at tt on a card fitted there, into `doc/tables/two_tone.rst` and `doc/figures/two_tone.png` |
+| `make results` | the results table of the datasheet from the last signoff run, `doc/tables/results.rst` |
+| `make area` | the area estimate of the macro, `doc/tables/area.rst`, from the chain's last sign-off report |
 | `make plots` | redraws the figures in `doc/figures/` from the last signoff run |
 
 | folder | contents |
@@ -129,9 +134,10 @@ gate. Other targets:
 | `layout/` | the Magic script that draws `vga_chain` |
 | `spice/` | `storvga_core` (the five leaf blocks) and `storvga` (core, clock gate, sequencer buffers) |
 | `rtl/` | the sequencer and its d_cosim wrapper |
+| `veriloga/` | the Verilog-A model of the core |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints, and the script that routes and times it |
-| `benches/` | ngspice decks, their fixtures, the shared bench setup, the Python measurements that follow them and the sequencer's reset testbench |
-| `storvga/` | measurement code and the writer of the sequencer's SPICE netlist, tested in `tests/` |
+| `benches/` | ngspice decks, their fixtures, the shared bench setup, the Python measurements that follow them, the model bench, the sequencer's testbench and its reset testbench |
+| `storvga/` | measurement, model-fitting and record code and the writer of the sequencer's SPICE netlist, tested in `tests/` |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review, failure notes, the record tables and the scripts that draw the figures |
 | `tests/` | measurement and fixture tests, and the planted faults in `tests/faults/` |

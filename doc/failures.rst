@@ -369,6 +369,77 @@ and with the groups dropped at cycles 21, 24, 27 and 29 it was 12.5 mV at
 ss -40 C, a timing that was not kept because ready then came one cycle after
 the last drop.
 
+The kick does not hold at ss 85 C 1.6 V with low resistors and capacitors.
+A scratch run of the wake deck there, made in the review of the wake fix,
+read 7.3, 14.0, 8.0, 21.1 and 17.0 mV over samples 1 to 5 against 10 mV.
+The step each gear asks of the load gates is a subthreshold step, n Vt times
+the log of the current ratio, so it follows absolute temperature and nothing
+else. The operating points of the stb deck with the gears set one by one give
+the same steps at every process, supply and passive corner: 28.6 to 28.8 mV
+for gear 1 at -40 C, 36.0 mV at 27 C and 42.6 to 42.8 mV at 85 C, and 122 to
+187 mV for all four gears together. The kick follows vdd and the MIM corner
+instead. In a 10 ns transient of the same deck after each gear falls, the
+load gates moved by 0.86 to 2.13 times the sum of the four steps over eight
+corners. The kick was shortest at ss 85 C and ff 85 C at 1.6 V with low
+capacitors and longest at ff -40 C 1.98 V with high ones.
+
+Three changes were tried, each on the candidate integrator with its pair
+well on the tail and its triode nulling devices (the entries on the
+integrator gain and on the nulling zero), which is not landed. The kick ratio is that of the transient above, taken
+10 ns after each drop and, for the second change, also 90 ns after. The
+wake figures are at ss_085C_1v60_rclow with the chain extracted. A seed draws
+a different mismatch once devices are added to the netlist, so samples
+compare only within one change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Figures
+   * - Kick level taken from the core current. A pfet_01v8 on vbp_gm (about
+       20 uA) feeds a 26 kohm res_high_po, so vkick is 4.3 times the core's
+       I*R (0.37 V at -40 C, 0.51 V at tt, 0.65 to 0.67 V at 85 C) and does
+       not follow vdd. An nfet passes vkick to each kick capacitor while its
+       gear is on and another pulls it to vss when the gear falls. The
+       capacitors are 0.8 to 1.5 pF.
+     - Kick 1.24 to 1.37 times the steps at the same eight corners. Wake
+       offset 0.13, 19.8, 4.5, 28.9 and 26.3 mV over samples 1 to 5
+       (signoff sim of a scratch configuration with the five seeds of the
+       locked wake rows).
+   * - The same level hung from vdd. An nfet on vbn_gm (about 40 uA) pulls
+       vdd - I*R from a 13 kohm res_high_po, decoupled to vdd by 4 pF of
+       MIM. A pfet
+       holds each kick capacitor at vdd until its gear falls and another
+       then connects it to that level, so nothing moves the load gates before
+       the drop.
+     - Kick 1.04 to 1.10 times the steps 90 ns after each drop, against
+       1.06 to 1.11 for the first change. Wake offset 18.4 mV in sample 4
+       (scratch run of the wake deck).
+   * - As above, with the mute held to cycle 10 instead of 6 (MUTE_END = 10,
+       emulated in the scratch deck), so that the bias has settled when the
+       integrator is released.
+     - Wake offset 19.2 mV in sample 4 (scratch run of the wake deck).
+
+The nodes saved in the scratch runs of sample 4 show why none closed the
+case. With the first change the load gates were within 4 mV of their settled
+level 2 us after enable, but vkick follows the bias and was still rising
+0.7 us after the mute opened, so the kick capacitors pushed the load gates up
+during the fast window. The first-stage drains sat 38 mV low and the
+integrator's common mode 87 mV high at 2 us. Hung from vdd, the kick leaves
+the load gates 11 mV under their settled level and the drains within 8 mV,
+but the output still moves by about 15 mV while the gears drop, with the
+integrator's differential output constant within 1 mV. Over the drops the
+integrator's common mode rises by 45 mV and is still 21 mV high at 2 us. In
+this sample the integrator holds 88 mV of differential output, and the
+feedback transconductor turns the common-mode motion into correction (entry
+"Whole correction range too slow to acquire"). The later mute changed
+neither figure, because the integrator's common mode is still moving at the
+end of the fast window however late the mute opens. None of the three was
+kept, and the case stands open in ``signoff/pending``. A kick that tracks
+temperature is needed but is not enough at this corner. The integrator's
+common mode must also settle within the fast window, or the transconductor's
+tails must be made insensitive to it.
+
 Gain control too slow to wake
 -----------------------------
 
@@ -503,9 +574,139 @@ the common-mode loop (44.2 deg at 28 um). The change was not kept. At tt the
 phase margin rose but the gain margin fell from 11.3 to 9.1 dB, the loop gain
 stayed within 8 to 10 dB of one from 10 to 20 MHz, and in the wake deck the
 fast loop rang in large signal through most of gear 1 with 2 mV at the source
-(review finding B2). The case stands open in ``signoff/pending``. A nulling
-resistor that tracks 1/gm of the second stage, or more second-stage current
-in fast mode, would move the zero without that cost.
+(review finding B2). A nulling resistor that tracks 1/gm of the second
+stage, or more second-stage current in fast mode, would move the zero
+without that cost.
+
+A sweep of fixed resistors in scratch copies of the stb run folders showed
+what the loop wants. At sf -40 C the fast-mode 1/gm2 is 9.3 kohm, because the
+first-stage common-mode loop holds ap 51 mV under aref there, against
+4.6 kohm at tt. Resistors 16, 20 and 24 um long (about 5.7, 6.9 and
+8.3 kohm) gave 41.9, 51.1 and 59.4 deg
+at sf -40 C, while at tt the gain margin of the fast loop went from 12.8 to
+9.4 and 6.2 dB (read at the first -180 deg crossing, 12.0 dB with the 12 um
+resistors). A resistor between about 0.9 and 1.25 times 1/gm2 suits every
+corner, and a fixed one spans 0.46 to 1.28 times in fast mode.
+
+In a candidate circuit the nulling resistors are replaced by nfet_01v8_lvt devices in
+triode (MZP and MZN, W = 60 um, L = 0.5 um) whose gate is set by a replica.
+A pfet on the gate of MQP carries about an eighth of the second-stage current
+through a diode-connected copy of MZP (MZ2) stacked on a copy of M2P at its
+own current density (MZ3). The source of MZ2 then sits at the level of ap,
+MZP sees the gate voltage of MZ2, and with both in weak inversion its
+conductance follows the second-stage current as gm2 does. In the operating
+points of the thirteen corners, Rz times gm2 is 0.72 to 1.26 in fast mode and
+0.73 to 1.46 in normal mode. The first version failed the wake. Sample 2 at
+ss_m40C_1v60 read 20.3 mV (signoff sim of a scratch configuration with the
+five seeds of the locked wake rows, 5.1 to 20.3 mV). In a scratch rerun with
+the nodes saved, MZP was still off while muted, because its gate comes from
+the second-stage common-mode bias. The Miller capacitors were cut from ap, the
+integrator outputs went to vdd and the load gates sat 0.22 V under their
+level when the mute opened. The kicks then took the load gates 0.12 V under
+their settled level. Two nfet switches (MM5 and MM6) then tied the Miller
+capacitors to ap while muted, and the same seed read 4.7 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 12 um resistors (the landed circuit)
+     - Triode nulling devices with the mute switches (candidate)
+   * - stb sf_m40C_1v60, dcoc_pm_deg and cmfb_pm_deg
+     - 31.72 and 43.99 deg
+     - 67.98 and 49.59 deg
+   * - stb at the eight crossed corners
+     - 31.72 to 77.54 and 43.99 to 64.67 deg
+     - 67.0 to 76.57 and 49.59 to 66.61 deg
+   * - stb at the five locked corners
+     - 52.7 to 72.43 and 46.95 to 61.18 deg
+     - 69.21 to 73.65 and 48.14 to 59.29 deg
+   * - fast-loop gain margin, stb at tt and worst of the thirteen corners
+     - 12.0 dB at tt, 3.0 dB at sf_m40C_1v60
+     - 13.2 dB at tt, 9.0 dB at ss_085C_1v60_rclow
+   * - wake ss_m40C_1v60, offset_err_mv and gain_err_db, samples 1 to 5
+     - met, 3.35 mV and 0.36 dB at worst with the tone delayed by a quarter
+       period (make wake-checks at commit 0d199fc)
+     - 1.34 to 4.96 mV and 0.06 to 0.28 dB
+   * - ac_gain tt and ss_m40C_1v60, gain_max_db, bw_mhz and hp_khz
+     - 43.04 dB, 183.1 MHz, 44.4 kHz at tt
+     - 43.01 and 41.19 dB, 174.4 and 171.4 MHz, 39.6 and 26.6 kHz
+
+All runs are signoff sim with the chain extracted and the other blocks from
+their schematics, on nominal devices except the wake. The crossed figures of
+the second column are those of ``make crossed`` run on the candidate. They
+include the pair well on the tail, which costs the bandwidth (entry
+"Integrator gain short at ff 85 C 1.6 V"). The fast loop's ringing in the
+wake with 2 mV at the source (review finding B2) was not rerun. The candidate
+closes the case in these runs but is not in the landed circuit yet. It adds
+devices to the integrator, so it needs a review of its own and the runs that
+were not made (op_offset with mismatch, noise, power, compression, the model
+bench, the wake at the other corners and with a source offset, and the long
+records), and the case stands open in ``signoff/pending`` until then.
+
+Integrator gain short at ff 85 C 1.6 V
+--------------------------------------
+
+At ff 85 C 1.6 V the integrator's DC gain was 55.0 dB, and 54.7 dB with high
+passives, against its 60 dB budget (make crossed at commit 1c2b531). The
+chain output, which is the gate of pair 0, sits at 0.30 V there, and the lvt
+pair needs only 0.14 V from gate to source, so its sources sat at 0.45 V
+while the second stage holds its drains at 0.35 V. With 0.095 V across it the
+pair ran at the edge of triode (gm/gds of 10 against 140 at tt), and the
+normal-mode first stage gave about 20 dB. The copy groups of fast mode were
+not short of room, and fast mode held 62.9 dB there.
+
+In the candidate, the n-well of pair 0 sits on the shared tail node (s0)
+instead of on each source. The well is then about I*R, 0.3 V, above the sources, which raises
+the pair's threshold by body effect and lifts its sources by 77 mV at
+ff 85 C 1.6 V. The pair keeps 0.17 V and gm/gds of 52 there. The tail keeps
+0.16 V of drain room at sf -40 C 1.6 V, where the chain output sits highest
+(0.64 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Well on each source (the landed circuit)
+     - Well on the tail (candidate)
+   * - stb ff_085C_1v60 and ff_085C_1v60_rchigh, dcoc_dc_gain_db
+     - 54.99 and 54.68 dB
+     - 63.23 and 62.73 dB, set by fast mode (normal mode 67.5 dB)
+   * - stb ff_085C_1v98, dcoc_dc_gain_db
+     - 64.12 dB
+     - 67.27 dB
+   * - stb at the five locked corners, dcoc_pm_deg and cmfb_pm_deg
+     - 52.7 to 72.43 and 46.95 to 61.18 deg
+     - 54.25 to 74.5 and 46.94 to 60.89 deg
+   * - ac_gain tt, gain_max_db, bw_mhz and hp_khz
+     - 43.04 dB, 183.1 MHz, 44.4 kHz
+     - 43.00 dB, 176.0 MHz, 39.6 kHz
+   * - ac_gain ss_m40C_1v60, gain_max_db, bw_mhz and hp_khz
+     - not run
+     - 41.23 dB, 170.9 MHz, 26.8 kHz
+   * - ac_gain ff_085C_1v60 and ss_085C_1v60_rclow, bw_mhz
+     - 175.1 and 172.6 MHz
+     - 165.3 and 163.8 MHz
+   * - wake ff_085C_1v98, offset_err_mv and gain_err_db, samples 1 to 5
+     - met (5.28 mV at worst with the tone delayed, make wake-checks at
+       commit 0d199fc)
+     - 1.03 to 4.55 mV and 0.024 to 0.053 dB
+
+All runs are signoff sim with the chain extracted and the other blocks from
+their schematics, on nominal devices except the wake. With the triode
+nulling devices added as well, ``make crossed`` on the candidate reads the
+same DC gains. The well on the tail costs bandwidth. The well on the tail
+is a common node that does not move with the differential signal, so the
+pair's gate-to-well capacitance loads the chain outputs. Bandwidth falls by
+4 to 6% at every corner, and ac_gain at ss_085C_1v60, the corner of the
+bandwidth row, reads 150.9 MHz on the candidate against 159.8 MHz before
+(limit 120 MHz). A well on the midpoint of each side's degeneration resistor
+(two 1100 um halves) keeps that node moving with the signal. In scratch runs
+it gave 62.98 and 62.67 dB at the two ff 85 C 1.6 V corners and 172.2 and
+157.1 MHz in ac_gain at ff_085C_1v60 and ss_085C_1v60. It was not adopted,
+because its wake runs were not made. Neither version is in the landed
+circuit yet, for the reasons given in the entry on the nulling zero, and the
+case stands open in ``signoff/pending``.
 
 Sequencer flops lost their state at ff 85 C
 -------------------------------------------

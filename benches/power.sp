@@ -4,8 +4,9 @@ storvga power: vdd current in power-down with the clock running, then awake at m
 * the synthesised sequencer in kit cells (make sequencer)
 .include $ROOT/build/sequencer/storvga_sequencer.spice
 
-* the kit's cells carry no junction capacitance, and at the default trtol the trapezoidal steps
-* flip the sequencer's flops at ff 85 C, so its ready never rose there
+* at the default trtol the sequencer's flops lost their state between clock edges at ff 85 C and
+* ready never rose there; the cause is taken to be numerical (the kit's cell netlists give no
+* junction areas), not proven
 .option trtol=1
 
 vdd vdd 0 {vdd}

@@ -253,7 +253,10 @@ one and no fast groups on) and a transient (power-down, release with the
 fast groups on, then a stepped 10 MHz tone in normal mode). It then runs the
 same two decks on the model with the fitted card and prints the gain at
 vctrl = 0, vdd/4, vdd/2, 3 vdd/4 and vdd for both, each comparison, and
-gain_err_db, the largest gain difference at those five points.
+gain_err_db, the largest gain difference at those five points. The five
+points are among the 25 that the gain curve is fitted to, so gain_err_db
+shows how well the model's form and its simulation follow the transistors
+there, not a prediction between fitted points.
 
 .. list-table::
    :header-rows: 1
@@ -476,7 +479,12 @@ against 1.3 to 1.9. With the Miller capacitors halved, the model's loop corner
 reads 61.5 to 107.6 kHz and misses the 100 kHz limit at ff -40 C and
 ff 85 C (104.3 and 107.6 kHz), while its gain still agrees with the
 transistors within 0.013 dB, because the model is fitted to the faulty
-circuit. With ready compared with the last gear step, the sequencer bench
+circuit. The margin is thin, and it rests on how the model's corner is read.
+In a scratch run of the model bench on the faulty circuit at those two
+corners (commit ab055fb), the transistors' own corner,
+read against the 10 MHz gain as the highpass row reads it, was 97.7 and
+96.2 kHz, under the limit. The model takes its corner 3 dB below the largest
+gain in band, which lies above the 10 MHz gain there. With ready compared with the last gear step, the sequencer bench
 counts 28 failed checks.
 
 ``fast_groups_low.patch`` is not a sign-off fault. ``make wake-checks``

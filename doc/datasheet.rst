@@ -41,8 +41,9 @@ Ports
    * - outp, outn
      - storvga
      - output
-     - 0.5 pF per side, common mode 0.34 to 0.51 V at the crossed corners
-       (make crossed)
+     - 0.5 pF per side; common mode 0.34 to 0.51 V for the output stage on
+       its own bench at the crossed corners (make crossed); in the macro it
+       follows the chain, higher at slow cold corners
    * - vctrl
      - storvga
      - input
@@ -50,7 +51,9 @@ Ports
    * - iref
      - storvga
      - input
-     - 20 uA sunk into a diode-connected nfet, from outside the vdd budget
+     - 20 uA sunk into a diode-connected nfet, from outside the vdd budget.
+       The reference must be switched off outside the macro while en is
+       low; the iref pin sinks it whenever it flows.
    * - clk
      - storvga
      - input
@@ -171,7 +174,9 @@ outside the limit.
 Active power at tt, maximum gain, vdd pin and the 20 uA reference, is
 6.38 mW. The power-down current with the clock running is 0.0031 uA at tt
 and 0.26 uA at ff 85 C (stretch), with the synthesised sequencer in kit cells
-at transistor level, so the figure includes its flops. The power deck sets
+at transistor level, so the figure includes its flops. The reference must
+be switched off outside the macro while en is low; the iref pin sinks it
+whenever it flows. The power deck sets
 ``.option trtol=1``, because with the default step control the flops lost
 their state at ff 85 C (Design failures, "Sequencer flops lost their state
 at ff 85 C"). Ready rises 1.63 us after en at every corner. Compression
@@ -394,7 +399,10 @@ common-mode loop 44.0 deg, under the 45 deg of the stability rows, because
 the integrator's nulling zero moves into the right half-plane there. At
 ff 85 C 1.6 V the integrator's DC gain is 55.0 dB (54.7 dB with high
 passives) against its 60 dB budget. Both cases stand in
-``signoff/pending``. The
+``signoff/pending``. The target does not run fs 85 C 1.98 V, a crossing
+that the ranges also allow; there the fast-mode offset loop is close to
+oscillation, the normal-mode loop corner falls to a few kilohertz, and the
+wake misses both wake limits. The
 residual offset reads 0 mV because these runs carry no mismatch. The wake
 deck is not part of this target. A run of it at ss 85 C 1.6 V with low
 passives and samples 1 to 5, made while reviewing the wake fix, read up to

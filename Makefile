@@ -85,10 +85,11 @@ crossed: all python
 	-$(SIGNOFF) sim benches/crossed.toml $(crossed_benches) -j $(JOBS) --out $(BUILD)/crossed
 	$(PYTHON) doc/tables.py crossed $(BUILD)/crossed/spec benches/crossed.toml doc/tables/crossed.rst
 
+# the 5 mV tone of the wake_gain_min row, since 0.25 mV gives about 10 uV at the output there
 wake-min: all python
-	-$(SIGNOFF) sim benches/wake_min.toml wake --at control=1 -j $(JOBS) --out $(BUILD)/wake_min
+	-$(SIGNOFF) sim benches/wake_min.toml wake --at control=1 --at tone=5m -j $(JOBS) --out $(BUILD)/wake_min
 	$(PYTHON) doc/tables.py wake-min $(BUILD)/wake_min/spec signoff/storvga.limits.toml \
-		doc/tables/wake_min.rst --params _control_1.0
+		doc/tables/wake_min.rst --params _control_1.0_tone_5m
 
 # op_offset at every corner and the wake deck at the corner of its worst offset, long fixed-seed draws
 MC_JOBS ?= $(JOBS)

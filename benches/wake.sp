@@ -28,8 +28,8 @@ vrst rst_n 0 pwl(0 0 100n 0 101n {vdd})
 ven en 0 pwl(0 0 {ten} 0 {ten + 1n} {vdd})
 
 * differential tone (phase in degrees) and mixer offset at the source, 500 ohm per side
-bsp tp 0 v = 0.9 + 0.5 * {srcos} + 0.5 * tone * sin(2 * pi * ftone * time + pi * {phase} / 180)
-bsn tn 0 v = 0.9 - 0.5 * {srcos} - 0.5 * tone * sin(2 * pi * ftone * time + pi * {phase} / 180)
+bsp tp 0 v = 0.9 + 0.5 * {srcos} + 0.5 * {tone} * sin(2 * pi * ftone * time + pi * {phase} / 180)
+bsn tn 0 v = 0.9 - 0.5 * {srcos} - 0.5 * {tone} * sin(2 * pi * ftone * time + pi * {phase} / 180)
 vsp sp tp dc 0 ac 0.5
 vsn sn tn dc 0 ac -0.5
 rsp sp inp 500

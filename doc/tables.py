@@ -354,7 +354,8 @@ def main():
     parser.add_argument("--params", default="", help="the parameters of the runs as in their folder names, e.g. _control_1")
     parser.add_argument("--corners", default="", help="the corners that were run, with commas between them; default every corner")
     arguments = parser.parse_args()
-    title = arguments.kind + (" " + arguments.params.strip("_").replace("_", " = ") if arguments.params else "")
+    words = [word for word in arguments.params.split("_") if word]
+    title = " ".join([arguments.kind] + [f"{name} = {value}" for name, value in zip(words[::2], words[1::2])])
     if arguments.kind == "monte-carlo":
         text = monte_carlo(arguments.runs, arguments.config)
     elif arguments.kind == "summary":

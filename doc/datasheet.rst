@@ -203,8 +203,10 @@ Offset loop and wake
 The project holds the offset loop to rows of its own beside the
 specification's: the residual offset and the mode step at every corner with
 50 seeds (offset_corners, mode_step), the gain-control end point and its
-loops (gain_window, ctrl_stability), and two harder wake cases
-(wake_offset_mixer, wake_offset_range). Their figures are in the results
+loops (gain_window, ctrl_stability), two harder wake cases
+(wake_offset_mixer, wake_offset_range), and the wake gain at minimum gain
+(wake_gain_min), because the specification's wake row names no gain
+setting. Their figures are in the results
 table above. With the load-gate kick and the later gear drops the loop meets
 the specification's wake offset at every corner. With 2 mV at the source it
 misses 10 mV at the slow corners, and it cannot slew the whole correction
@@ -538,8 +540,9 @@ Gain control (``vga_ctrl``)
    sources from vlim, so vtri never passes the limit. At vctrl = vdd every
    stage sits near gmL (R || Rtri) = 1.6, away from the zero crossing of its
    gain, at every corner. The replica and the buffer are compensated with
-   0.5 pF and 1.15 pF, which lets vtri reach the limit about 1.7 us after en
-   at ss -40 C.
+   0.5 pF and 1.15 pF. When vctrl is high, the buffer's output gate is held
+   at vss in power-down, so the output device is on when the wake starts and
+   vtri rises with vlim.
 
 Offset loop (``vga_dcoc``)
    A two-stage Miller integrator. The first stage is a PMOS pair degenerated
@@ -549,7 +552,12 @@ Offset loop (``vga_dcoc``)
    current-mode CMFB. A low-Vgs nfet_01v8_lvt second stage with 10 pF Miller
    capacitors and nulling resistors drives a degenerated PMOS transconductor,
    biased from the constant-gm core, which returns the correction current
-   into the stage 1 load gates. The second stage's common mode is sensed at
+   into the stage 1 load gates. Its tails reach it through lvt series
+   switches. Once gear 1 has dropped, a pair steered by vctrl against vlim
+   turns the switches off when vctrl passes vlim, and nfet dumps take the
+   tail current. There the chain moves the output by under 2 mV over the
+   whole correction range, so the loop could only wind up and unbalance
+   stage 1. The second stage's common mode is sensed at
    the midpoint of the transconductor's degeneration. While mute is high the
    integrator outputs and first-stage drains are shorted. A MIM capacitor of
    0.2 to 0.32 pF from each gear net to the load gates moves them by that

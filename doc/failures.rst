@@ -723,3 +723,58 @@ capacitance, and the trapezoidal steps ring on their small latch nodes.
 Fix: the power deck sets trtol=1. Ready then rises 1.63 us after en at tt and
 at ff 85 C, and each run takes about 8 minutes, against 7.5 minutes before
 and 12.5 minutes with steps capped at 0.25 ns.
+
+Integrator wound up at minimum gain
+-----------------------------------
+
+With mismatch, the gain at vctrl = vdd read 17 to 25 dB away from the settled
+gain of the same instance 2 us after en, and the settled gain itself spread
+from -15.4 to -51.3 dB over five seeds (make wake-min at commit 1c2b531). At
+vctrl = vdd the chain moves the output by under 2 mV over the loop's whole
+correction range of 97 uA either way, so the loop cannot null the offset of
+the integrator and of the output stage. The integrator runs to its rail
+within about 1 us, and the whole correction current unbalances the stage 1
+loads. In a closed-loop sweep at tt with an offset forced at the
+integrator's inputs, the minimum gain fell by 1 dB at 20 uA of correction
+and by 18.7 dB at the full range.
+
+The first fix moved the transconductor's tails from vbp_gm onto a diode
+whose current a pair steered between vlim and vctrl. It removed the
+wind-up, but the review of that change found the maximum-gain wake offset at
+ss 85 C 1.6 V at 10.29 to 11.55 mV in three of five seeds, where the same
+seeds read 6.93 to 8.66 mV before. While vlim was still low at the mute
+release, the pair ran from a gate at vbn_gm that left its tail in triode,
+and the mirrored range was 12 % short. A second try kept the tails on
+vbp_gm and put nfet dumps on the transconductor's tail nodes. At vctrl = vdd
+the dumps pulled those nodes to vss and the transconductor conducted
+backwards, 74 to 179 uA out of the stage 1 load gates (closed-loop sweep
+with 0.3 V forced at the integrator's inputs, three corners).
+
+Fix: the tails stay on vbp_gm and reach the transconductor through lvt
+series switches. A pair steered by vctrl against vlim turns the switches off
+once vctrl passes vlim, and nfet dumps then take the tail current, so the
+switches see no drive. The pair acts only after gear 1 has dropped, so the
+fast loop has its whole range at every control while it acquires. At
+vctrl = 0 the range is that of the tails before (141.9, 96.8 and 63.0 uA at
+ff 85 C, tt and ss -40 C), and at vctrl = vdd it is a few pA.
+
+The gain was then still moving at 2 us in seeds with a large uncorrected
+offset. The vtri buffer's output gate started near vdd and slewed about
+1.7 V at about 1.1 V/us when vctrl = vdd, which ended near 1.8 us after en.
+Its gate capacitance drew current from vlim while it moved, so vlim rose by
+2 to 3 mV when it stopped, and the gain and the large offset moved with it
+inside the tone window. A buffer tail three times larger ended the slew in
+time (at most 0.011 dB over three seeds at tt), but ctrl_stability fell to
+25.4 deg at ss -40 C 1.6 V. The same tail with a compensation capacitor 1.7
+times larger and a nulling resistor 1.7 times shorter left 15.0 deg at
+ff -40 C 1.98 V. Kept: the gate is held at vss in power-down while vctrl is
+high, so the output device is on when the wake starts and vtri rises with
+vlim. At vctrl = 0 the gate is not preset, because there a preset let vtri
+follow vlim up to 0.39 V at ss -40 C during the wake. At ss -40 C the
+buffer's own start-up lifts the gate back to about 0.84 V before vlim has
+risen, so the slew there still ends near 2 us.
+
+The row that holds this case runs a 5 mV tone. With the 0.25 mV tone of the
+maximum-gain rows the output tone at minimum gain is about 10 uV, and a
+drift of 30 uV in the output offset within the 100 ns window moves the
+one-bin reading by several dB.

@@ -994,3 +994,49 @@ C {capa.sym} 840 1440 0 0 {name=C10 m=1 value=15f}
 C {lab_pin.sym} 840 1410 0 0 {name=lW10_p sig_type=std_logic lab=mid3}
 C {lab_pin.sym} 840 1470 0 0 {name=lW10_m sig_type=std_logic lab=vdd}
 T {p-well to deep n-well, estimate} 860 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1470 0 0 {name=MD3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 1440 2 0 {name=lMD3_D sig_type=std_logic lab=o1}
+C {lab_pin.sym} 1240 1470 0 0 {name=lMD3_G sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1280 1500 2 0 {name=lMD3_S sig_type=std_logic lab=od}
+N 1280 1470 1320 1470 {lab=vss}
+C {lab_pin.sym} 1320 1470 2 0 {name=lMD3_B sig_type=std_logic lab=vss}
+T {with MD4, holds the output gate low in power-down when vctrl is high, so vtri rises with vlim at wake and o1 has no slew to make} 1340 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1470 0 0 {name=MD4
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 1440 2 0 {name=lMD4_D sig_type=std_logic lab=od}
+C {lab_pin.sym} 1660 1470 0 0 {name=lMD4_G sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1700 1500 2 0 {name=lMD4_S sig_type=std_logic lab=vss}
+N 1700 1470 1740 1470 {lab=vss}
+C {lab_pin.sym} 1740 1470 2 0 {name=lMD4_B sig_type=std_logic lab=vss}
+T {at vctrl = 0 the output gate is not preset} 1760 1510 0 0 0.2 0.2 {}

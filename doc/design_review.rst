@@ -92,7 +92,10 @@ Plan review
    * - R9
      - Fast settling is about 90 times slower at minimum gain.
      - moderate
-     - None. Wake figures are defined at maximum gain.
+     - At vctrl = vdd the loop now has no correction range in normal mode,
+       so there is nothing left to settle there. The own row wake_gain_min
+       holds the wake gain at minimum gain, since the specification's wake
+       row names no gain setting.
      - make wake-min at commit 1c2b531: on nominal devices the gain is within
        0.57 dB 2 us after en at every corner; with mismatch the seeds read
        1.9 to 23.6 dB of gain error, recorded in the datasheet
@@ -241,8 +244,9 @@ Simulation of the first cut
      - The replica loop held vlim near 0 V until about 1 us after enable and
        the vtri buffer slewed at about 0.5 V/us, both onto 2 pF. Their
        capacitors are now 0.5 pF and 1.15 pF. With mismatch the settled gain
-       at vctrl = vdd moves by up to 20 dB and is reached slowly (D4), which
-       is not mended.
+       at vctrl = vdd moved by up to 20 dB and was reached slowly (D4, mended
+       since). When vctrl is high the buffer's output gate is now held at vss
+       in power-down.
      - make wake-min at commit 1c2b531 on nominal devices: gain error 0.0005
        to 0.57 dB and offset error at most 0.001 mV over the five corners;
        with five seeds the gain error is 1.9 to 23.6 dB and the offset error

@@ -9,12 +9,15 @@ was reviewed again by a reviewer who had no part in it, with simulations of the
 schematic. The first cut was then simulated beyond its locked conditions
 (mismatch at every corner, crossed corners, an offset at the source), the plan
 was changed, and the changed design was reviewed once more by a reviewer who
-had no part in it, as was the fix of the wake that followed. Findings of all of these are below, with the run that
+had no part in it, as were the fix of the wake that followed and the cut of
+the loop's correction range at minimum gain. Findings of all of these are below, with the run that
 covers each. The first three tables cite schematic simulations from signoff
 run at commit e75d02b unless another run is named. The later tables cite
 signoff run signoff/storvga.toml at commit 3ee87c3, with the chain extracted
 from its layout, unless another run is named, make crossed and make
-wake-min at commit 1c2b531, and make wake-checks at commit 0d199fc. A failing
+wake-min at commit 1c2b531, and make wake-checks at commit 0d199fc. Rows
+that cover the cut of the correction range cite signoff run
+signoff/storvga.toml at commit 0a9db2b, the run of make test in CI. A failing
 case gives the figure as it was found, on the design then under review.
 
 Plan review
@@ -96,9 +99,9 @@ Plan review
        so there is nothing left to settle there. The own row wake_gain_min
        holds the wake gain at minimum gain, since the specification's wake
        row names no gain setting.
-     - make wake-min at commit 1c2b531: on nominal devices the gain is within
-       0.57 dB 2 us after en at every corner; with mismatch the seeds read
-       1.9 to 23.6 dB of gain error, recorded in the datasheet
+     - wake_gain_min (signoff run at commit 0a9db2b): 0.0019 to 1.35 dB over
+       five seeds at every corner, two seeds at the slow corners outside
+       1 dB and pending
    * - R10
      - Bandwidth margin at ss 85 C was 1 to 7%.
      - moderate
@@ -249,8 +252,8 @@ Simulation of the first cut
        in power-down.
      - make wake-min at commit 1c2b531 on nominal devices: gain error 0.0005
        to 0.57 dB and offset error at most 0.001 mV over the five corners;
-       with five seeds the gain error is 1.9 to 23.6 dB and the offset error
-       at most 4.9 mV
+       wake_gain_min at commit 0a9db2b with five seeds: 0.0019 to 1.35 dB,
+       offset error at most 0.22 mV
    * - F7
      - Maximum gain was 37.1 dB at ff 85 C 1.6 V with high resistors.
      - moderate
@@ -350,12 +353,12 @@ Review of the changed design
        stage 1 (6 of 8 seeds at tt), and recovery after a gain step takes
        39 us or more.
      - serious
-     - Not fixed. A clamp on the integrator swing of about 0.55 V was
-       proposed and not built.
-     - make wake-min: the settled gain at vctrl = vdd is -16.4 to -32.7 dB
-       on nominal devices and -15.4 to -51.3 dB over five seeds, and the
-       seeds miss the 1 dB wake limit there (no row is defined at minimum
-       gain)
+     - The correction range is cut once vctrl passes vlim in normal mode,
+       so the integrator no longer moves stage 1 there (Review of the
+       authority cut). A clamp on the integrator swing was not built.
+     - wake_gain_min: 0.01 to 1.35 dB over five seeds at every corner, the
+       slow corners outside 1 dB and pending; settled gain -17.5 to
+       -36.3 dB over the seeds
    * - D5
      - The fast-mode margin of the offset loop falls at crossed corners.
      - serious
@@ -526,3 +529,66 @@ common-mode loop margin at tt. Not run in that review: the wake at the ss
 and crossed corners, the wake rows with the 10 MHz tone, op_offset with
 50 seeds, the power bench and the comparison of the wake deck's 1 ns and
 0.25 ns step caps.
+
+Review of the authority cut
+---------------------------
+
+The first version of the minimum-gain fix put the transconductor's tails on a
+diode whose current a pair steered between vlim and vctrl, and held the vtri
+buffer's output gate at vss in power-down. It was reviewed by a reviewer who
+had no part in it, with 40 wake, stability and operating-point runs, most of
+them against the design before the change on the same seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - A1
+     - The locked wake_offset missed at ss 85 C 1.6 V and vctrl = 0 in three
+       of five seeds (10.29 to 11.55 mV, where the same seeds read 6.93 to
+       8.66 mV before). The steering tail ran in triode while vlim was still
+       low, and the mirrored range was 12 % short.
+     - serious
+     - The tails stay on vbp_gm and reach the transconductor through series
+       switches, which the steering pair turns off.
+     - wake_offset at ss_085C_1v60: 7.25 to 9.11 mV in the three seeds that
+       missed (8.66 mV at worst before the change)
+   * - A2
+     - Any control above vbn_gm left the loop with no correction from the
+       mute release until vlim had risen past vctrl (5.66 mV of wake offset
+       error at ss 85 C, seed 1, vctrl = 1.0 V, against 3.00 mV before).
+     - moderate
+     - The steering acts only after gear 1 has dropped.
+     - Not rerun at that control after the fix.
+   * - A3
+     - With the output gate preset low at vctrl = 0, vtri followed vlim up
+       to 0.39 V at ss -40 C during the wake (gain error 0.336 dB on nominal
+       devices, against 0.267 dB before).
+     - minor
+     - The gate is preset only while vctrl is high.
+     - wake_gain 0.361 dB at ss_m40C_1v60 (seed 5)
+   * - A4
+     - At vctrl = vdd in normal mode the offset loop has no range, so the
+       minimum-gain runs of loop_stability read no unity crossing, while the
+       row names minimum and maximum gain.
+     - minor
+     - None. There is no loop left to margin in that mode. The fast-mode
+       run at vctrl = vdd keeps its range and is still read.
+     - loop_stability 53.04 deg at ss_m40C_1v60 (fast mode at maximum
+       gain); at sf -40 C 1.6 V the stb post stops on the minimum-gain
+       normal-mode run, whose loop gain is numerical noise
+
+Checked and found sound in that review: at ff 85 C and vctrl = vdd the
+settled gain over five seeds spreads only from -33.1 to -35.4 dB, against
+-15 to -51 dB before; near the limit, with the correction forced off, the
+gain moves by 0.5 dB at vlim - 0.05 V and 0.01 dB at vlim; the stability rows
+at ff 85 C; wake_gain at ss -40 C and ss 85 C; the steering headroom once
+settled. Not run in that review: the noise bench, the power-down current,
+the locked wake rows at tt and the ff corners with seeds, wake_offset_mixer,
+wake_offset_range and wake_gain_min, the static range check, stb at
+ss -40 C, and the crossed corners.

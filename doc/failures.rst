@@ -756,7 +756,17 @@ once vctrl passes vlim, and nfet dumps then take the tail current, so the
 switches see no drive. The pair acts only after gear 1 has dropped, so the
 fast loop has its whole range at every control while it acquires. At
 vctrl = 0 the range is that of the tails before (141.9, 96.8 and 63.0 uA at
-ff 85 C, tt and ss -40 C), and at vctrl = vdd it is a few pA.
+ff 85 C, tt and ss -40 C), and at vctrl = vdd it is a few pA. With
+switches 40 um wide the integrator's second-stage common-mode loop read
+44.7 deg at ss -40 C 1.6 V (stb), under the 45 deg of cmfb_stability; at
+20 um it reads 45.5 deg, and the switch drops about 20 mV. The switches
+still cost the common-mode loop margin. At sf -40 C 1.6 V its fast-mode run
+reads 42.9 deg, against the 44.0 deg recorded for the crossed corners
+before (stb at that corner on this circuit, read from the bench's data,
+because the post now stops on the normal-mode run at minimum gain, whose
+loop gain is numerical noise). Switches at the tails' source side, between
+vdd and MTFP and MTFN, would add nothing at the transconductor's tail nodes
+and were not tried.
 
 The gain was then still moving at 2 us in seeds with a large uncorrected
 offset. The vtri buffer's output gate started near vdd and slewed about

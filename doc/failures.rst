@@ -756,7 +756,8 @@ once vctrl passes vlim, and nfet dumps then take the tail current, so the
 switches see no drive. The pair acts only after gear 1 has dropped, so the
 fast loop has its whole range at every control while it acquires. At
 vctrl = 0 the range is that of the tails before (141.9, 96.8 and 63.0 uA at
-ff 85 C, tt and ss -40 C), and at vctrl = vdd it is a few pA. With
+ff 85 C, tt and ss -40 C), and at vctrl = vdd it is a few pA (closed-loop
+sweeps with the switches at 40 um). With
 switches 40 um wide the integrator's second-stage common-mode loop read
 44.7 deg at ss -40 C 1.6 V (stb), under the 45 deg of cmfb_stability; at
 20 um it reads 45.5 deg, and the switch drops about 20 mV. The switches

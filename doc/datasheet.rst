@@ -167,7 +167,10 @@ are differential, from the 500 ohm source to the 0.5 pF loads, at 10 MHz.
 A cell holds the worst value at that corner against the row's limit, which
 for a row with a statistic is abs(mean) + 3 sigma over its seeds. An empty
 cell is a corner that the row does not name, and "(misses)" marks a value
-outside the limit.
+outside the limit. The records of the make targets further below (model
+over temperature, two-tone, long Monte Carlo, crossed corners, delayed tone
+and fast mode tied low) were made on the circuit before the correction range
+was cut at minimum gain (commit 050e385) and were not rerun since.
 
 .. include:: tables/results.rst
 
@@ -377,7 +380,8 @@ Long Monte Carlo
 and the wake deck with 50 seeds at ss 85 C 1.6 V, the corner of its worst
 offset error in the signoff run, and records spread and yield against the
 limits. The table comes from the target's two ``signoff sim`` commands at
-commit 26f3cc0, whose circuit is the one of the commit above, with the chain
+commit 26f3cc0, whose circuit is that of bdb1446, before the correction
+range was cut at minimum gain (commit 050e385), with the chain
 extracted and the other blocks from their schematics. The wake part ran on
 two cores beside the offset part, and ``doc/tables.py`` wrote the table.
 

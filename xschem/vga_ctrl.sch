@@ -1012,11 +1012,11 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1280 1440 2 0 {name=lMD3_D sig_type=std_logic lab=o1}
-C {lab_pin.sym} 1240 1470 0 0 {name=lMD3_G sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1240 1470 0 0 {name=lMD3_G sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1280 1500 2 0 {name=lMD3_S sig_type=std_logic lab=od}
 N 1280 1470 1320 1470 {lab=vss}
 C {lab_pin.sym} 1320 1470 2 0 {name=lMD3_B sig_type=std_logic lab=vss}
-T {with MD4, holds the output gate low in power-down when vctrl is high, so vtri rises with vlim at wake and o1 has no slew to make} 1340 1510 0 0 0.2 0.2 {}
+T {with MD4, holds the output gate low while vctrl is above vlim or the cell is powered down; o1 sits there in any case once vtri is clipped at vlim, so it has no slew to make at wake} 1340 1510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1470 0 0 {name=MD4
 W=0.42
 L=0.15
@@ -1040,3 +1040,118 @@ C {lab_pin.sym} 1700 1500 2 0 {name=lMD4_S sig_type=std_logic lab=vss}
 N 1700 1470 1740 1470 {lab=vss}
 C {lab_pin.sym} 1740 1470 2 0 {name=lMD4_B sig_type=std_logic lab=vss}
 T {at vctrl = 0 the output gate is not preset} 1760 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1470 0 0 {name=MH0
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 1500 2 0 {name=lMH0_D sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2080 1470 0 0 {name=lMH0_G sig_type=std_logic lab=bias_en}
+C {lab_pin.sym} 2120 1440 2 0 {name=lMH0_S sig_type=std_logic lab=vdd}
+N 2120 1470 2160 1470 {lab=vdd}
+C {lab_pin.sym} 2160 1470 2 0 {name=lMH0_B sig_type=std_logic lab=vdd}
+T {sets hold high in power-down} 2180 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1630 0 0 {name=MHP
+W=2
+L=4
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1660 2 0 {name=lMHP_D sig_type=std_logic lab=hold}
+C {lab_pin.sym} -20 1630 0 0 {name=lMHP_G sig_type=std_logic lab=vbp_gm}
+C {lab_pin.sym} 20 1600 2 0 {name=lMHP_S sig_type=std_logic lab=vdd}
+N 20 1630 60 1630 {lab=vdd}
+C {lab_pin.sym} 60 1630 2 0 {name=lMHP_B sig_type=std_logic lab=vdd}
+T {pull-up of hold, an eighth of MF1, half the compare tail} 80 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1630 0 0 {name=MQA
+W=2
+L=1
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 440 1600 2 0 {name=lMQA_D sig_type=std_logic lab=hold}
+C {lab_pin.sym} 400 1630 0 0 {name=lMQA_G sig_type=std_logic lab=vlim}
+C {lab_pin.sym} 440 1660 2 0 {name=lMQA_S sig_type=std_logic lab=tq}
+N 440 1630 480 1630 {lab=vss}
+C {lab_pin.sym} 480 1630 2 0 {name=lMQA_B sig_type=std_logic lab=vss}
+T {compare pair, takes the tail and pulls hold down once vlim is above vctrl} 500 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1630 0 0 {name=MQB
+W=2
+L=1
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 860 1600 2 0 {name=lMQB_D sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 1630 0 0 {name=lMQB_G sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 860 1660 2 0 {name=lMQB_S sig_type=std_logic lab=tq}
+N 860 1630 900 1630 {lab=vss}
+C {lab_pin.sym} 900 1630 2 0 {name=lMQB_B sig_type=std_logic lab=vss}
+T {as MQA} 920 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1630 0 0 {name=MQT
+W=1
+L=2
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 1600 2 0 {name=lMQT_D sig_type=std_logic lab=tq}
+C {lab_pin.sym} 1240 1630 0 0 {name=lMQT_G sig_type=std_logic lab=vbn_ref}
+C {lab_pin.sym} 1280 1660 2 0 {name=lMQT_S sig_type=std_logic lab=vss}
+N 1280 1630 1320 1630 {lab=vss}
+C {lab_pin.sym} 1320 1630 2 0 {name=lMQT_B sig_type=std_logic lab=vss}
+T {compare tail, as MT1, 2.5 uA} 1340 1670 0 0 0.2 0.2 {}

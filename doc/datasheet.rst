@@ -338,7 +338,9 @@ corner, because logic has no process corner.
 
 ``seq_bench`` wires the co-simulated sequencer into ``storvga`` itself, with
 the kit and2 clock gate and output buffers at transistor level, and puts the
-model with its default parameters in place of the core. The clock is 20 MHz
+model with its default parameters in place of the core. The defaults are the
+model bench's fit at tt 27 C 1.8 V, rounded, from a run of that bench alone
+on the circuit of commit 29947f8 with the chain extracted. The clock is 20 MHz
 with 1 ns edges, and the inputs see a 0.25 mV tone at 10 MHz through 500 ohm
 per side. Two transients of 41.4 us each run one full wake and then wakes cut
 by en, or by rst_n, after every gated clock cycle from before the first
@@ -550,9 +552,11 @@ Gain control (``vga_ctrl``)
    sources from vlim, so vtri never passes the limit. At vctrl = vdd every
    stage sits near gmL (R || Rtri) = 1.6, away from the zero crossing of its
    gain, at every corner. The replica and the buffer are compensated with
-   0.5 pF and 1.15 pF. When vctrl is high, the buffer's output gate is held
-   at vss in power-down, so the output device is on when the wake starts and
-   vtri rises with vlim.
+   0.5 pF and 1.15 pF. A small pair compares vctrl with vlim and holds the
+   buffer's output gate at vss while vctrl is above vlim and in power-down,
+   in series with a device gated by vctrl. The gate sits there in any case
+   once vtri is clipped at vlim, so at minimum gain it has no slew to make
+   while vlim rises at wake.
 
 Offset loop (``vga_dcoc``)
    A two-stage Miller integrator. The first stage is a PMOS pair degenerated
@@ -562,13 +566,12 @@ Offset loop (``vga_dcoc``)
    current-mode CMFB. A low-Vgs nfet_01v8_lvt second stage with 10 pF Miller
    capacitors and nulling resistors drives a degenerated PMOS transconductor,
    biased from the constant-gm core, which returns the correction current
-   into the stage 1 load gates. Its tails reach it through lvt series
-   switches. Once gear 1 has dropped, a pair steered by vctrl against vlim
-   turns the switches off when vctrl passes vlim, and nfet dumps take the
-   tail current. There the chain moves the output by under 2 mV over the
-   whole correction range, so the loop could only wind up and unbalance
-   stage 1. The second stage's common mode is sensed at
-   the midpoint of the transconductor's degeneration. While mute is high the
+   into the stage 1 load gates. Switches between vdd and the sources of its
+   tails cut the tail current once gear 1 has dropped and vctrl passes vlim,
+   steered by a pair that compares the two. There the chain moves the
+   output by under 2 mV over the whole correction range, so the loop could
+   only wind up and unbalance stage 1. The second stage's common mode is
+   sensed at the midpoint of the transconductor's degeneration. While mute is high the
    integrator outputs and first-stage drains are shorted. A MIM capacitor of
    0.2 to 0.32 pF from each gear net to the load gates moves them by that
    gear's share of the common-mode step when the gear falls, because the load

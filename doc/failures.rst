@@ -750,24 +750,33 @@ the dumps pulled those nodes to vss and the transconductor conducted
 backwards, 74 to 179 uA out of the stage 1 load gates (closed-loop sweep
 with 0.3 V forced at the integrator's inputs, three corners).
 
-Fix: the tails stay on vbp_gm and reach the transconductor through lvt
-series switches. A pair steered by vctrl against vlim turns the switches off
-once vctrl passes vlim, and nfet dumps then take the tail current, so the
-switches see no drive. The pair acts only after gear 1 has dropped, so the
-fast loop has its whole range at every control while it acquires. At
-vctrl = 0 the range is that of the tails before (141.9, 96.8 and 63.0 uA at
-ff 85 C, tt and ss -40 C), and at vctrl = vdd it is a few pA (closed-loop
-sweeps with the switches at 40 um). With
-switches 40 um wide the integrator's second-stage common-mode loop read
-44.7 deg at ss -40 C 1.6 V (stb), under the 45 deg of cmfb_stability; at
-20 um it reads 45.5 deg, and the switch drops about 20 mV. The switches
-still cost the common-mode loop margin. At sf -40 C 1.6 V its fast-mode run
-reads 42.9 deg, against the 44.0 deg recorded for the crossed corners
-before (stb at that corner on this circuit, read from the bench's data,
-because the post now stops on the normal-mode run at minimum gain, whose
-loop gain is numerical noise). Switches at the tails' source side, between
-vdd and MTFP and MTFN, would add nothing at the transconductor's tail nodes
-and were not tried.
+The next version kept the tails on vbp_gm and let them reach the
+transconductor through lvt series switches, 20 um wide, between the tails'
+drains and the transconductor's tail nodes, with nfet dumps to take the tail
+current while the switches were off. Their drain capacitance at those nodes
+cost the integrator's second-stage common-mode loop margin: 45.5 deg at
+ss -40 C 1.6 V against 46.95 deg before (44.7 deg with 40 um switches, under
+the 45 deg of cmfb_stability), and 42.9 deg at sf -40 C 1.6 V, worse than the
+44.0 deg recorded for that crossed case. There the stb post also stopped on
+the normal-mode run at minimum gain, whose loop gain was numerical noise.
+
+Fix: the tails stay on vbp_gm, and standard-Vt switches between vdd and the
+tails' sources cut the tail current. A pair steered by vctrl against vlim
+turns the switches off once vctrl passes vlim. The pair acts only after
+gear 1 has dropped, so the fast loop has its whole range at every control
+while it acquires. Nothing is added at the transconductor's tail nodes, and
+no dump is needed, because a tail with no source current carries none. With
+60 um switches, stb reads the common-mode loop at 46.93 deg at
+ss -40 C 1.6 V, and at sf -40 C 1.6 V 43.98 deg with the offset loop at
+32.15 deg, where the circuit before the cut reads 43.99 and 31.72 deg on the
+same bench (scratch stb runs at both commits); the post then reads the
+normal-mode run at minimum gain as a loop gain below one at every
+frequency. With 120 um switches the same corner read 43.98 and 31.94 deg.
+The switches drop the tail current by about half a percent (the fast loop's
+gain at 100 kHz, 16.99 against 17.08). The range figures of the version
+before (141.9, 96.8 and 63.0 uA at vctrl = 0 at ff 85 C, tt and ss -40 C,
+a few pA at vctrl = vdd, closed-loop sweeps with 40 um drain-side switches)
+were not rerun with the source switches.
 
 The gain was then still moving at 2 us in seeds with a large uncorrected
 offset. The vtri buffer's output gate started near vdd and slewed about
@@ -778,12 +787,44 @@ inside the tone window. A buffer tail three times larger ended the slew in
 time (at most 0.011 dB over three seeds at tt), but ctrl_stability fell to
 25.4 deg at ss -40 C 1.6 V. The same tail with a compensation capacitor 1.7
 times larger and a nulling resistor 1.7 times shorter left 15.0 deg at
-ff -40 C 1.98 V. Kept: the gate is held at vss in power-down while vctrl is
-high, so the output device is on when the wake starts and vtri rises with
-vlim. At vctrl = 0 the gate is not preset, because there a preset let vtri
-follow vlim up to 0.39 V at ss -40 C during the wake. At ss -40 C the
-buffer's own start-up lifts the gate back to about 0.84 V before vlim has
-risen, so the slew there still ends near 2 us.
+ff -40 C 1.98 V. Holding the gate at vss in power-down while vctrl is high
+was not enough: in the signoff run at commit 0a9db2b the row still read
+1.354 dB at ss -40 C 1.6 V and 1.137 dB at ss 85 C 1.6 V, and with the
+source switches 1.010 dB at ss -40 C (scratch runs, samples 1 to 3).
+
+A hold on the gate that let go once the buffer's fold mirror ran (a copy
+of the mirror's diode, 8 um, against a pull-up from vbp_gm at half the fold
+source) let go too early. vlim rises 0.1 to 0.2 us later, and the gate
+follows it almost one for one through the output device and the
+compensation capacitor, up to 0.83 V at ss -40 C 1.6 V, and then slews down
+at about 0.9 V/us until after 2 us. The row read 0.38 and 0.53 dB there over
+samples 1 and 2. Worse, at ss -40 C 1.6 V the fold source runs in triode and
+the mirror carries 2.4 uA instead of 10 uA, no more than the pull-up, so an
+operating point with the hold on also exists: at vctrl = 0.6 vdd the wake
+deck's settled gain came out at -16.3 dB, with vtri at vlim, where the wake
+itself reached 39.3 dB. With a copy narrower than the diode (1.5 um) the hold
+did not let go even in the wake.
+
+Kept: a small pair compares vctrl with vlim and holds the gate at vss while
+vctrl is above vlim, where the buffer puts the gate in any case once vtri is
+clipped at vlim, and in power-down. The hold is in series with a device
+gated by vctrl, so at vctrl = 0 nothing is preset, because there a preset
+let vtri follow vlim up to 0.39 V at ss -40 C during the wake. At
+vctrl = vdd the gate stays at vss while vlim rises, and samples 1 and 2 at
+ss -40 C 1.6 V read 0.0061 and 0.0149 dB (scratch runs). At vctrl = 0.6 and
+0.75 vdd, below vlim, the same samples read 0.039 to 0.040 and 0.030 to
+0.032 dB of gain error, against 0.033 to 0.040 and 0.020 to 0.026 dB
+without the hold, and at 0.75 vdd the offset error rose from 2.5 to 6.5 mV
+to 3.5 to 7.6 mV.
+
+Near vlim the wake still misses. At vctrl = 0.85 vdd, 1.36 V at
+ss -40 C 1.6 V and a few millivolts above vlim, samples 1 and 2 read 0.45
+and 1.63 dB of gain error at 2 us, and 0.80 and 2.04 dB without the hold
+(scratch runs). There the pair holds the gate only in part, the output
+device has a few tens of millivolts across it, the buffer's loop gain is
+low, and vtri still falls by 2.6 mV between 2.0 and 2.6 us, where the gain
+moves by about 0.6 dB per millivolt. No row runs this control yet, and the
+case stands in ``signoff/pending``.
 
 The row that holds this case runs a 5 mV tone. With the 0.25 mV tone of the
 maximum-gain rows the output tone at minimum gain is about 10 uV, and a

@@ -12,13 +12,13 @@ module storvga_model(inp, inn, outp, outn, vctrl, iref, bias_en, fast1, fast2, f
 
   // gain against control: four equal stages, gm1 (R || Rtri - 1/gmL)
   parameter real gain_max_db = 43 from (0:80);
-  parameter real load_ratio = 0.11 from (0:1);
-  parameter real triode_k = 136 from (0:inf);
+  parameter real load_ratio = 0.17 from (0:1);
+  parameter real triode_k = 79 from (0:inf);
   parameter real triode_vt = 1.18 from (0:3);
-  parameter real triode_alpha = 2.07 from [1:4];
-  parameter real triode_knee = 0.076 from (0:0.5);
+  parameter real triode_alpha = 1.89 from [1:4];
+  parameter real triode_knee = 0.070 from (0:0.5);
   parameter real vlim = 1.33 from (0:3);
-  parameter real vlim_knee = 0.0044 from (0:0.5);
+  parameter real vlim_knee = 0.0037 from (0:0.5);
 
   // chain poles: a doublet and two equal second-order sections
   parameter real pole_hz = 327e6 from (0:inf);
@@ -27,20 +27,20 @@ module storvga_model(inp, inn, outp, outn, vctrl, iref, bias_en, fast1, fast2, f
   parameter real shelf_zero_hz = 40e6 from (0:inf);
 
   // offset loop: high-pass corner at maximum gain, and what each fast group adds to it
-  parameter real loop_hz = 44e3 from (0:inf);
-  parameter real gear1 = 30.7 from [0:inf);
-  parameter real gear2 = 12.5 from [0:inf);
-  parameter real gear3 = 4.95 from [0:inf);
-  parameter real gear4 = 2.91 from [0:inf);
+  parameter real loop_hz = 46e3 from (0:inf);
+  parameter real gear1 = 34.1 from [0:inf);
+  parameter real gear2 = 12.7 from [0:inf);
+  parameter real gear3 = 4.85 from [0:inf);
+  parameter real gear4 = 2.79 from [0:inf);
 
   // output stage
   parameter real out_cm = 0.42 from (0:3);
   parameter real out_swing = 0.27 from (0:3);
 
   // supply and power-down ramp
-  parameter real i_active = 3.56e-3 from (0:inf);
+  parameter real i_active = 3.57e-3 from (0:inf);
   parameter real i_down = 1.7e-9 from [0:inf);
-  parameter real ramp_s = 275e-9 from (0:inf);
+  parameter real ramp_s = 277e-9 from (0:inf);
   parameter real iref_r = 39e3 from (0:inf);
 
   real vsup, on, muted, groups, vtri, overdrive, x, stage, stage_max, a_stage, vin, drive, vlin, vout;

@@ -552,11 +552,12 @@ Gain control (``vga_ctrl``)
    sources from vlim, so vtri never passes the limit. At vctrl = vdd every
    stage sits near gmL (R || Rtri) = 1.6, away from the zero crossing of its
    gain, at every corner. The replica and the buffer are compensated with
-   0.5 pF and 1.15 pF. A small pair compares vctrl with vlim and holds the
-   buffer's output gate at vss while vctrl is above vlim and in power-down,
-   in series with a device gated by vctrl. The gate sits there in any case
-   once vtri is clipped at vlim, so at minimum gain it has no slew to make
-   while vlim rises at wake.
+   0.5 pF and 1.15 pF. A comparator holds the buffer's output gate at vss
+   in power-down and once vctrl is well above vlim, in series with a device
+   gated by vctrl. The gate sits there in any case once vtri is clipped at
+   vlim, so at minimum gain it has no slew to make while vlim rises at wake.
+   The comparator's built-in offset keeps its output below 0.2 V up to
+   25 mV above vlim, where the buffer may still regulate.
 
 Offset loop (``vga_dcoc``)
    A two-stage Miller integrator. The first stage is a PMOS pair degenerated

@@ -554,8 +554,9 @@ them against the design before the change on the same seeds.
        8.66 mV before). The steering tail ran in triode while vlim was still
        low, and the mirrored range was 12 % short.
      - serious
-     - The tails stay on vbp_gm and reach the transconductor through series
-       switches, which the steering pair turns off.
+     - The tails stay on vbp_gm, and switches that the steering pair turns
+       off cut their current, at first at their drains and now at their
+       sources (Review of the source switches and the gate hold).
      - wake_offset at ss_085C_1v60: 7.25 to 9.11 mV in the three seeds that
        missed (8.66 mV at worst before the change)
    * - A2
@@ -580,8 +581,10 @@ them against the design before the change on the same seeds.
      - None. There is no loop left to margin in that mode. The fast-mode
        run at vctrl = vdd keeps its range and is still read.
      - loop_stability 53.04 deg at ss_m40C_1v60 (fast mode at maximum
-       gain); at sf -40 C 1.6 V the stb post stops on the minimum-gain
-       normal-mode run, whose loop gain is numerical noise
+       gain); with the switches at the tails' sources the minimum-gain
+       normal-mode run at sf -40 C 1.6 V reads a loop gain below one at
+       every frequency, where with drain-side switches the post stopped on
+       it
 
 Checked and found sound in that review: at ff 85 C and vctrl = vdd the
 settled gain over five seeds spreads only from -33.1 to -35.4 dB, against
@@ -592,3 +595,85 @@ settled. Not run in that review: the noise bench, the power-down current,
 the locked wake rows at tt and the ff corners with seeds, wake_offset_mixer,
 wake_offset_range and wake_gain_min, the static range check, stb at
 ss -40 C, and the crossed corners.
+
+Review of the source switches and the gate hold
+-----------------------------------------------
+
+The next version moved the authority switches to the tails' sources and held
+the vtri buffer's output gate at vss through a pair comparing vctrl with
+vlim. It was reviewed by a reviewer who had no part in it, with about 40
+scratch runs (fine control sweeps, kicked transients, loop and closed-loop
+AC near vlim, wakes at two intermediate controls, range, step, power-down
+and operating-point decks), most of them against the circuit before on the
+same decks. Same-seed wake comparisons between the two circuits are not like
+for like, because the added devices change the mismatch draw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - B1
+     - Just below vlim the control loops oscillated at 4.7 to 6.5 MHz (a
+       40 fC kick into vlim at ff 85 C 1.98 V and vlim - 55 mV left a steady
+       265 mV swing, at tt and vlim + 5 mV 50 mV). The pair pulled the hold
+       node only down to its tail, 0.5 to 0.7 V, so the hold device stayed
+       partly on while the buffer regulated.
+     - serious
+     - A comparator with a mirror load and a built-in offset, whose output
+       stays below 0.2 V up to 25 mV above vlim at every corner.
+     - scratch kicked transients at the same points: ringing under 4 uV by
+       2.6 us
+   * - B2
+     - The same oscillation in the wake at vctrl = 0.624 vdd at ff 85 C:
+       32 to 50 dB of gain error.
+     - serious
+     - As B1.
+     - scratch wake, samples 1 and 2: 0.056 and 0.089 dB
+   * - B3
+     - The gain against control moved towards lower controls near vlim
+       (-0.04 against +8.41 dB at vlim - 99 mV at ff 85 C).
+     - moderate
+     - As B1.
+     - scratch sweep from vlim - 99 to vlim - 3 mV at ff 85 C: within
+       0.01 dB of the circuit before
+   * - B4
+     - The source switches leak when off at ff 85 C: 0.13 uA of correction
+       at vctrl = vdd and up to 5.7 uA at vlim - 96 mV, where the steering
+       is in its transition, against 3 pA with the drain-side switches and
+       dumps.
+     - minor
+     - None. At vctrl = vdd the effect is within the wake_gain_min figures.
+     - wake_gain_min (signoff run)
+   * - B5
+     - The switch drop costs correction range: 2.0 mV and 2.2 % of range at
+       ss -40 C 1.6 V (61.6 against 63.0 uA), 2.8 mV at ff 85 C.
+     - minor
+     - None, recorded in the failure notes.
+     - stb: offset-loop gain at 100 kHz 0.5 % lower at sf -40 C 1.6 V
+   * - B6
+     - When the switches toggle, vbp_gm jumps by -12.5 and +24 mV for under
+       20 ns at ss -40 C (-2.8 and +5.0 mV before).
+     - minor
+     - None.
+     - the reviewer's step deck only
+   * - B7
+     - The wake at vctrl = 0.8471 vdd at ss -40 C (vlim - 10 mV) read
+       0.347 dB on nominal devices against 0.092 dB before.
+     - minor
+     - As B1; the hold no longer acts below vlim + 25 mV.
+     - scratch wake after the fix, samples 1 and 2: 0.021 and 0.059 dB
+
+Checked and found sound in that review: the power-down current at ff 85 C
+and ss -40 C with vctrl = vdd (253.009 against 253.003 nA, 0.810 against
+0.809 nA), and the absence of a second operating point at ff 85 C from
+opposite initial guesses at eight controls. Found in both circuits and not
+caused by the change: with vctrl above vlim the integrator still winds up,
+and a step back to maximum gain leaves the output clipped for about 40 us.
+Not run in that review: whole sign-offs, ac_gain and gain_monotonic, kicked
+transients at ss 85 C and ff -40 C, crossed corners, noise, compression and
+power.

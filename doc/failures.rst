@@ -805,26 +805,47 @@ deck's settled gain came out at -16.3 dB, with vtri at vlim, where the wake
 itself reached 39.3 dB. With a copy narrower than the diode (1.5 um) the hold
 did not let go even in the wake.
 
-Kept: a small pair compares vctrl with vlim and holds the gate at vss while
-vctrl is above vlim, where the buffer puts the gate in any case once vtri is
-clipped at vlim, and in power-down. The hold is in series with a device
-gated by vctrl, so at vctrl = 0 nothing is preset, because there a preset
-let vtri follow vlim up to 0.39 V at ss -40 C during the wake. At
-vctrl = vdd the gate stays at vss while vlim rises, and samples 1 and 2 at
-ss -40 C 1.6 V read 0.0061 and 0.0149 dB (scratch runs). At vctrl = 0.6 and
-0.75 vdd, below vlim, the same samples read 0.039 to 0.040 and 0.030 to
-0.032 dB of gain error, against 0.033 to 0.040 and 0.020 to 0.026 dB
-without the hold, and at 0.75 vdd the offset error rose from 2.5 to 6.5 mV
-to 3.5 to 7.6 mV.
+A pair comparing vctrl with vlim, with its vlim-side drain on the hold
+node against a pull-up, held the gate at vss at vctrl = vdd as intended
+(0.0061 and 0.0149 dB over samples 1 and 2 at ss -40 C 1.6 V), but below
+vlim it pulled the hold node only down to the pair's tail, 0.5 to 0.7 V,
+so the hold device stayed partly on while the buffer was regulating. Just
+below vlim the control loops then oscillated at 4.7 to 6.5 MHz: at
+ff 85 C 1.98 V and vlim - 55 mV a 40 fC kick into vlim left a steady
+265 mV swing, at tt and vlim + 5 mV a 50 mV swing, and the wake at
+vctrl = 0.624 vdd at ff 85 C read 32 to 50 dB of gain error. The stability
+row did not show it, because none of its control points fall in that band.
 
-Near vlim the wake still misses. At vctrl = 0.85 vdd, 1.36 V at
-ss -40 C 1.6 V and a few millivolts above vlim, samples 1 and 2 read 0.45
-and 1.63 dB of gain error at 2 us, and 0.80 and 2.04 dB without the hold
-(scratch runs). There the pair holds the gate only in part, the output
-device has a few tens of millivolts across it, the buffer's loop gain is
-low, and vtri still falls by 2.6 mV between 2.0 and 2.6 us, where the gain
-moves by about 0.6 dB per millivolt. No row runs this control yet, and the
-case stands in ``signoff/pending``.
+A comparator whose vctrl side was mirrored onto the hold node, with a
+2 um by 1 um pair and a standard-Vt mirror, switched sharply at ff 85 C but
+never at tt or the slow corners, even with vctrl at vdd: there the pair's
+common source sat above the drain that the mirror diode left it.
+
+Kept: a comparator with a long pair (1 um by 4 um) and a wide lvt mirror
+whose vctrl side is mirrored onto the hold node at 4/3 against a sink equal
+to its tail, so the node rises only once the vctrl side carries three
+quarters of the tail. Over the five corners the node stays below 0.2 V up
+to 25 mV above vlim and reaches 1.24 to 1.82 V at vctrl = vdd (scratch DC
+sweeps). The hold device stays in series with a device gated by vctrl, so
+at vctrl = 0 nothing is preset, because there a preset let vtri follow vlim
+up to 0.39 V at ss -40 C during the wake. On the same scratch decks as the
+failing version, the kicked ringing at ff 85 C and vlim - 55 or - 45 mV and
+at tt and vlim + 5 mV decays to under 4 uV by 2.6 us, as without the hold;
+the gain on a 5 mV grid from vlim - 99 to vlim + 31 mV at ff 85 C stays
+within 0.01 dB of the circuit without the hold; and the wake at
+vctrl = 0.624 vdd at ff 85 C reads 0.056 and 0.089 dB (samples 1 and 2). At
+vctrl = vdd samples 1 and 2 at ss -40 C read 0.0062 and 0.0146 dB.
+
+Near vlim the wake missed on the circuit with the source switches and only
+the power-down preset: at vctrl = 0.85 vdd, 1.36 V at ss -40 C 1.6 V and a
+few millivolts above vlim, samples 1 and 2 read 0.80 and 2.04 dB of gain
+error at 2 us (scratch runs). There the output device has a few tens of
+millivolts across it, the buffer's loop gain is low, and vtri still fell by
+2.6 mV between 2.0 and 2.6 us, where the gain moves by about 0.6 dB per
+millivolt. On the kept circuit the same control reads 0.14 and 0.17 dB, and
+vctrl = 0.8471 vdd reads 0.021 and 0.059 dB. The comparator does not act at
+that control, and the added devices change the mismatch draw, so these runs
+do not show that the case is mended. No row runs intermediate controls.
 
 The row that holds this case runs a 5 mV tone. With the 0.25 mV tone of the
 maximum-gain rows the output tone at minimum gain is about 10 uV, and a

@@ -1063,38 +1063,15 @@ C {lab_pin.sym} 2120 1440 2 0 {name=lMH0_S sig_type=std_logic lab=vdd}
 N 2120 1470 2160 1470 {lab=vdd}
 C {lab_pin.sym} 2160 1470 2 0 {name=lMH0_B sig_type=std_logic lab=vdd}
 T {sets hold high in power-down} 2180 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1630 0 0 {name=MHP
-W=2
+C {sky130_fd_pr/nfet_01v8.sym} 420 1630 0 0 {name=MQA
+W=1
 L=4
 nf=1
 mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0
-nrs=0
-sa=0
-sb=0
-sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1660 2 0 {name=lMHP_D sig_type=std_logic lab=hold}
-C {lab_pin.sym} -20 1630 0 0 {name=lMHP_G sig_type=std_logic lab=vbp_gm}
-C {lab_pin.sym} 20 1600 2 0 {name=lMHP_S sig_type=std_logic lab=vdd}
-N 20 1630 60 1630 {lab=vdd}
-C {lab_pin.sym} 60 1630 2 0 {name=lMHP_B sig_type=std_logic lab=vdd}
-T {pull-up of hold, an eighth of MF1, half the compare tail} 80 1670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1630 0 0 {name=MQA
-W=2
-L=1
-nf=1
-mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
 nrd=0
 nrs=0
 sa=0
@@ -1103,21 +1080,21 @@ sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 1600 2 0 {name=lMQA_D sig_type=std_logic lab=hold}
+C {lab_pin.sym} 440 1600 2 0 {name=lMQA_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 1630 0 0 {name=lMQA_G sig_type=std_logic lab=vlim}
 C {lab_pin.sym} 440 1660 2 0 {name=lMQA_S sig_type=std_logic lab=tq}
 N 440 1630 480 1630 {lab=vss}
 C {lab_pin.sym} 480 1630 2 0 {name=lMQA_B sig_type=std_logic lab=vss}
-T {compare pair, takes the tail and pulls hold down once vlim is above vctrl} 500 1670 0 0 0.2 0.2 {}
+T {compare pair, vlim side, long so its Vgs leaves the mirror diode room with vctrl at vdd at ss -40 C} 500 1670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1630 0 0 {name=MQB
-W=2
-L=1
+W=1
+L=4
 nf=1
 mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
 nrd=0
 nrs=0
 sa=0
@@ -1126,12 +1103,12 @@ sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 860 1600 2 0 {name=lMQB_D sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 1600 2 0 {name=lMQB_D sig_type=std_logic lab=qb}
 C {lab_pin.sym} 820 1630 0 0 {name=lMQB_G sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 860 1660 2 0 {name=lMQB_S sig_type=std_logic lab=tq}
 N 860 1630 900 1630 {lab=vss}
 C {lab_pin.sym} 900 1630 2 0 {name=lMQB_B sig_type=std_logic lab=vss}
-T {as MQA} 920 1670 0 0 0.2 0.2 {}
+T {compare pair, vctrl side, its current mirrored onto hold} 920 1670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1630 0 0 {name=MQT
 W=1
 L=2
@@ -1155,3 +1132,72 @@ C {lab_pin.sym} 1280 1660 2 0 {name=lMQT_S sig_type=std_logic lab=vss}
 N 1280 1630 1320 1630 {lab=vss}
 C {lab_pin.sym} 1320 1630 2 0 {name=lMQT_B sig_type=std_logic lab=vss}
 T {compare tail, as MT1, 2.5 uA} 1340 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1790 0 0 {name=MQD
+W=6
+L=1
+nf=1
+mult=1
+ad=1.74
+as=1.74
+pd=12.58
+ps=12.58
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1820 2 0 {name=lMQD_D sig_type=std_logic lab=qb}
+C {lab_pin.sym} -20 1790 0 0 {name=lMQD_G sig_type=std_logic lab=qb}
+C {lab_pin.sym} 20 1760 2 0 {name=lMQD_S sig_type=std_logic lab=vdd}
+N 20 1790 60 1790 {lab=vdd}
+C {lab_pin.sym} 60 1790 2 0 {name=lMQD_B sig_type=std_logic lab=vdd}
+T {compare mirror diode, lvt and wide for a low Vsg} 80 1830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1790 0 0 {name=MQM
+W=8
+L=1
+nf=1
+mult=1
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 440 1820 2 0 {name=lMQM_D sig_type=std_logic lab=hold}
+C {lab_pin.sym} 400 1790 0 0 {name=lMQM_G sig_type=std_logic lab=qb}
+C {lab_pin.sym} 440 1760 2 0 {name=lMQM_S sig_type=std_logic lab=vdd}
+N 440 1790 480 1790 {lab=vdd}
+C {lab_pin.sym} 480 1790 2 0 {name=lMQM_B sig_type=std_logic lab=vdd}
+T {4/3 of MQD against a whole tail in MQK, so hold rises only once MQB carries three quarters of the tail, well above vlim, and swings rail to rail either side} 500 1830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1790 0 0 {name=MQK
+W=1
+L=2
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0
+nrs=0
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 860 1760 2 0 {name=lMQK_D sig_type=std_logic lab=hold}
+C {lab_pin.sym} 820 1790 0 0 {name=lMQK_G sig_type=std_logic lab=vbn_ref}
+C {lab_pin.sym} 860 1820 2 0 {name=lMQK_S sig_type=std_logic lab=vss}
+N 860 1790 900 1790 {lab=vss}
+C {lab_pin.sym} 900 1790 2 0 {name=lMQK_B sig_type=std_logic lab=vss}
+T {sink of hold, as MQT} 920 1830 0 0 0.2 0.2 {}

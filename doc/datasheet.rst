@@ -157,7 +157,7 @@ Performance
 -----------
 
 Every figure in this section comes from ``signoff run signoff/storvga.toml``
-at commit 0a9db2b, the run that ``make test`` makes. The chain is simulated
+at commit a7e5059, the run that ``make test`` makes. The chain is simulated
 from its extracted netlist (capacitance only) in every bench that contains
 it, and bias, gain control, offset loop and output stage from their
 schematics with junction areas and estimated wire loads. The rows
@@ -189,9 +189,8 @@ it. Stage margins are estimates from closed-loop peaking through the
 two-pole relation, which reads 65.5 deg for a response with no peaking, so
 that figure is a lower bound. The operating point of the noise deck at one
 corner converged only through ngspice's transient fallback, which the
-sign-off prints as a note. The rows wake_offset_mixer, wake_offset_range
-and wake_gain_min miss and stand in ``signoff/pending`` (Offset loop and
-wake, Minimum-gain wake).
+sign-off prints as a note. The rows wake_offset_mixer and wake_offset_range
+miss and stand in ``signoff/pending`` (Offset loop and wake).
 
 .. image:: figures/gain_vctrl.png
 
@@ -428,20 +427,22 @@ corner with five mismatch seeds and a 5 mV tone, and holds the gain 2 us
 after en within 1 dB of the settled gain of the same instance. The 0.25 mV
 tone of the maximum-gain rows would leave about 10 uV at the output there,
 below the drift of the output's own offset. The table gives these runs from
-the signoff run at commit 0a9db2b (chain extracted). ``make wake-min`` adds
+the signoff run at commit a7e5059 (chain extracted). ``make wake-min`` adds
 the same deck on nominal devices and was not rerun for this commit.
 
 .. include:: tables/wake_min.rst
 
 In normal mode at vctrl = vdd the offset loop has no correction range, so
-the integrator no longer moves stage 1. Over the seeds the settled gain
-spreads from -17.5 to -36.3 dB, where it spread from -15.4 to -51.3 dB before
-the range was cut. The gain error 2 us after en is at most 0.35 dB at tt and
-0.07 dB at the ff corners, and the offset error at most 0.22 mV. At the slow
-corners one or two seeds miss, with 1.35 dB at ss -40 C 1.6 V and 1.14 dB
-at ss 85 C 1.6 V. There the vtri buffer's output gate still slews down until
-about 2 us after en, and vlim, and with it the minimum gain, moves when it
-stops. The row stands in ``signoff/pending``.
+the integrator no longer moves stage 1, and the vtri buffer's output gate is
+held at vss while vlim rises, so vlim does not move after the wake. Over the
+seeds the settled gain spreads from -16.7 to -37.8 dB, where it spread from
+-15.4 to -51.3 dB before the range was cut. The gain error 2 us after en is
+at most 0.032 dB and the offset error at most 0.016 mV at every corner. No
+row holds the wake at intermediate controls. Scratch runs at ss -40 C 1.6 V
+with vctrl at 0.8471 and 0.85 vdd, just below and just above vlim, read at
+most 0.17 dB over two seeds each, and at ff 85 C 1.98 V with vctrl at
+0.624 vdd 0.16 dB on nominal devices (Design failures, "Integrator wound up
+at minimum gain").
 
 Delayed tone and fast mode tied low
 -----------------------------------
@@ -495,12 +496,12 @@ names. The row must then fail.
      - the A quarters of every input pair wired to the other side's fold node in the layout
      - LVS of the chain (``signoff/vga_chain.toml``)
 
-In the signoff run at commit 0a9db2b every fault was caught. With the
+In the signoff run at commit a7e5059 every fault was caught. With the
 replica triodes on vss, gmL (R || Rtri) of the worst stage reads 0.71 to 1.06
 against 1.3 to 1.9. With the Miller capacitors halved, the model's loop corner
-reads 61.6 to 108.0 kHz and misses the 100 kHz limit at ff -40 C and
-ff 85 C (104.5 and 108.0 kHz), while its gain still agrees with the
-transistors within 0.013 dB, because the model is fitted to the faulty
+reads 61.3 to 107.3 kHz and misses the 100 kHz limit at ff -40 C and
+ff 85 C (104.0 and 107.3 kHz), while its gain still agrees with the
+transistors within 0.022 dB, because the model is fitted to the faulty
 circuit. The margin is thin, and it rests on how the model's corner is read.
 In a scratch run of the model bench on the faulty circuit at those two
 corners (commit ab055fb), the transistors' own corner,
@@ -598,7 +599,7 @@ kit's device generators. Every stage has an ABBA common-centroid input pair
 with dummies, loads and triodes interleaved, and the two halves mirrored about
 one axis. Triodes and followers sit in isolated p-wells inside deep n-well,
 with substrate and well ties. ``signoff run signoff/vga_chain.toml`` at commit
-0a9db2b passes DRC, LVS, extraction, the layout fault and the chain's own
+a7e5059 passes DRC, LVS, extraction, the layout fault and the chain's own
 gain row (41.1 to 42.9 dB extracted, at least 36 dB) and reports an area of
 32,540 um2.
 
@@ -610,7 +611,7 @@ plus the diffusion beside it, resistor body plus contact heads) at the
 chain's own ratio of drawn area to device footprint, with MIM capacitors
 counted once at their drawn size, and takes the sequencer from the Liberty
 area of its 52 kit cells. It reads the chain's area from the report of
-``signoff run signoff/vga_chain.toml`` at commit 0a9db2b. The estimate
+``signoff run signoff/vga_chain.toml`` at commit a7e5059. The estimate
 leaves out the top-level wiring between the blocks.
 
 .. include:: tables/area.rst

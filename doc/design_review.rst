@@ -9,15 +9,16 @@ was reviewed again by a reviewer who had no part in it, with simulations of the
 schematic. The first cut was then simulated beyond its locked conditions
 (mismatch at every corner, crossed corners, an offset at the source), the plan
 was changed, and the changed design was reviewed once more by a reviewer who
-had no part in it, as were the fix of the wake that followed and the cut of
-the loop's correction range at minimum gain. Findings of all of these are below, with the run that
+had no part in it, as were the fix of the wake that followed, the cut of
+the loop's correction range at minimum gain and the move of its switches
+with the hold of the vtri buffer's gate. Findings of all of these are below, with the run that
 covers each. The first three tables cite schematic simulations from signoff
 run at commit e75d02b unless another run is named. The later tables cite
 signoff run signoff/storvga.toml at commit 3ee87c3, with the chain extracted
 from its layout, unless another run is named, make crossed and make
 wake-min at commit 1c2b531, and make wake-checks at commit 0d199fc. Rows
-that cover the cut of the correction range cite signoff run
-signoff/storvga.toml at commit 0a9db2b, the run of make test in CI. A failing
+that cover the cut of the correction range and the gate hold cite signoff
+run signoff/storvga.toml at commit a7e5059, the run of make test in CI. A failing
 case gives the figure as it was found, on the design then under review.
 
 Plan review
@@ -99,9 +100,7 @@ Plan review
        so there is nothing left to settle there. The own row wake_gain_min
        holds the wake gain at minimum gain, since the specification's wake
        row names no gain setting.
-     - wake_gain_min (signoff run at commit 0a9db2b): 0.0019 to 1.35 dB over
-       five seeds at every corner, two seeds at the slow corners outside
-       1 dB and pending
+     - wake_gain_min: 0.0005 to 0.032 dB over five seeds at every corner
    * - R10
      - Bandwidth margin at ss 85 C was 1 to 7%.
      - moderate
@@ -248,12 +247,12 @@ Simulation of the first cut
        the vtri buffer slewed at about 0.5 V/us, both onto 2 pF. Their
        capacitors are now 0.5 pF and 1.15 pF. With mismatch the settled gain
        at vctrl = vdd moved by up to 20 dB and was reached slowly (D4, mended
-       since). When vctrl is high the buffer's output gate is now held at vss
-       in power-down.
+       since). The buffer's output gate is now held at vss while vctrl is
+       well above vlim, so it no longer slews after vlim rises.
      - make wake-min at commit 1c2b531 on nominal devices: gain error 0.0005
        to 0.57 dB and offset error at most 0.001 mV over the five corners;
-       wake_gain_min at commit 0a9db2b with five seeds: 0.0019 to 1.35 dB,
-       offset error at most 0.22 mV
+       wake_gain_min with five seeds: 0.0005 to 0.032 dB, offset error at
+       most 0.016 mV
    * - F7
      - Maximum gain was 37.1 dB at ff 85 C 1.6 V with high resistors.
      - moderate
@@ -356,9 +355,8 @@ Review of the changed design
      - The correction range is cut once vctrl passes vlim in normal mode,
        so the integrator no longer moves stage 1 there (Review of the
        authority cut). A clamp on the integrator swing was not built.
-     - wake_gain_min: 0.01 to 1.35 dB over five seeds at every corner, the
-       slow corners outside 1 dB and pending; settled gain -17.5 to
-       -36.3 dB over the seeds
+     - wake_gain_min: 0.0005 to 0.032 dB over five seeds at every corner;
+       settled gain -16.7 to -37.8 dB over the seeds
    * - D5
      - The fast-mode margin of the offset loop falls at crossed corners.
      - serious
@@ -558,7 +556,8 @@ them against the design before the change on the same seeds.
        off cut their current, at first at their drains and now at their
        sources (Review of the source switches and the gate hold).
      - wake_offset at ss_085C_1v60: 7.25 to 9.11 mV in the three seeds that
-       missed (8.66 mV at worst before the change)
+       missed with the drain-side switches (8.66 mV at worst before the
+       change); 3.04 to 8.58 mV over five seeds on the kept circuit
    * - A2
      - Any control above vbn_gm left the loop with no correction from the
        mute release until vlim had risen past vctrl (5.66 mV of wake offset
@@ -617,7 +616,7 @@ for like, because the added devices change the mismatch draw.
      - Severity
      - Fix
      - Covering run
-   * - B1
+   * - G1
      - Just below vlim the control loops oscillated at 4.7 to 6.5 MHz (a
        40 fC kick into vlim at ff 85 C 1.98 V and vlim - 55 mV left a steady
        265 mV swing, at tt and vlim + 5 mV 50 mV). The pair pulled the hold
@@ -628,44 +627,44 @@ for like, because the added devices change the mismatch draw.
        stays below 0.2 V up to 25 mV above vlim at every corner.
      - scratch kicked transients at the same points: ringing under 4 uV by
        2.6 us
-   * - B2
+   * - G2
      - The same oscillation in the wake at vctrl = 0.624 vdd at ff 85 C:
        32 to 50 dB of gain error.
      - serious
-     - As B1.
+     - As G1.
      - scratch wake, samples 1 and 2: 0.056 and 0.089 dB
-   * - B3
+   * - G3
      - The gain against control moved towards lower controls near vlim
        (-0.04 against +8.41 dB at vlim - 99 mV at ff 85 C).
      - moderate
-     - As B1.
+     - As G1.
      - scratch sweep from vlim - 99 to vlim - 3 mV at ff 85 C: within
        0.01 dB of the circuit before
-   * - B4
+   * - G4
      - The source switches leak when off at ff 85 C: 0.13 uA of correction
        at vctrl = vdd and up to 5.7 uA at vlim - 96 mV, where the steering
        is in its transition, against 3 pA with the drain-side switches and
        dumps.
      - minor
      - None. At vctrl = vdd the effect is within the wake_gain_min figures.
-     - wake_gain_min (signoff run)
-   * - B5
+     - wake_gain_min: at most 0.032 dB
+   * - G5
      - The switch drop costs correction range: 2.0 mV and 2.2 % of range at
        ss -40 C 1.6 V (61.6 against 63.0 uA), 2.8 mV at ff 85 C.
      - minor
      - None, recorded in the failure notes.
      - stb: offset-loop gain at 100 kHz 0.5 % lower at sf -40 C 1.6 V
-   * - B6
+   * - G6
      - When the switches toggle, vbp_gm jumps by -12.5 and +24 mV for under
        20 ns at ss -40 C (-2.8 and +5.0 mV before).
      - minor
      - None.
      - the reviewer's step deck only
-   * - B7
+   * - G7
      - The wake at vctrl = 0.8471 vdd at ss -40 C (vlim - 10 mV) read
        0.347 dB on nominal devices against 0.092 dB before.
      - minor
-     - As B1; the hold no longer acts below vlim + 25 mV.
+     - As G1; the hold no longer acts below vlim + 25 mV.
      - scratch wake after the fix, samples 1 and 2: 0.021 and 0.059 dB
 
 Checked and found sound in that review: the power-down current at ff 85 C

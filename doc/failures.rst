@@ -776,7 +776,13 @@ The switches drop the tail current by about half a percent (the fast loop's
 gain at 100 kHz, 16.99 against 17.08). The range figures of the version
 before (141.9, 96.8 and 63.0 uA at vctrl = 0 at ff 85 C, tt and ss -40 C,
 a few pA at vctrl = vdd, closed-loop sweeps with 40 um drain-side switches)
-were not rerun with the source switches.
+were not rerun with the source switches. With the correction cut, the
+integrator's common-mode sense at the transconductor's midpoint carries no
+current, and at ff 85 C 1.6 V the integrator's DC gain in the normal-mode
+run at vctrl = vdd reads 51.81 dB against 54.99 dB with the loop acting
+(20.43 dB with the drain-side switches and dumps), which lowers the figure
+of the crossed case crossed_dcoc_gain from 55.0 dB (scratch stb runs at that
+corner on each circuit).
 
 The gain was then still moving at 2 us in seeds with a large uncorrected
 offset. The vtri buffer's output gate started near vdd and slewed about

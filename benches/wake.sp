@@ -67,7 +67,7 @@ echo final_gain_db = $&gain_final
 alterparam awake = 0
 reset
 save sp sn outp outn ready xdut.bias_en xdut.fast1 xdut.fast4 xdut.mute
-tran 1n 2.75u
+tran 1n 2.85u
 meas tran ready_at when v(ready) = 0.9 rise=1
 let ready_us = (ready_at - enable_s) * 1e6
 echo ready_us = $&ready_us

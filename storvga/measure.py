@@ -77,6 +77,28 @@ def tone_amplitude(time, value, stop, frequency, cycles=1, points=2000):
     return float(abs(bin_value))
 
 
+def hold_stops(start, hold, step):
+    """Instants from start to start + hold, both included, step apart."""
+    if not (math.isfinite(start) and math.isfinite(hold) and math.isfinite(step)):
+        raise MeasureError("start, hold and step must be finite")
+    if hold <= 0 or step <= 0:
+        raise MeasureError("hold and step must be positive")
+    count = round(hold / step)
+    if count < 1 or abs(count * step - hold) > 1e-6 * step:
+        raise MeasureError("hold is not a whole number of steps")
+    return start + step * np.arange(count + 1)
+
+
+def worst_deviation(readings, reference):
+    """Largest distance of the readings from reference, and the index of the reading that has it."""
+    readings = _finite("readings", readings)
+    if not math.isfinite(reference):
+        raise MeasureError("reference is not finite")
+    distance = np.abs(readings - reference)
+    index = int(np.argmax(distance))
+    return float(distance[index]), index
+
+
 def phase_margin(frequency, loop_gain):
     """Phase margin in degrees at the first unity crossing of a loop gain T (negative feedback: T, not -T)."""
     frequency = _finite("frequency", frequency)
@@ -104,6 +126,28 @@ def phase_margin(frequency, loop_gain):
     crossing_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
     margin = 180 + math.degrees(crossing_phase)
     return float((margin + 180) % 360 - 180)
+
+
+def double_injection(voltage_ratio, current_ratio):
+    """Loop gain T from voltage and current injection at one break (Middlebrook).
+
+    voltage_ratio is -v_x / v_y with a series test voltage between the driving side x and the
+    loaded side y; current_ratio is -i_x / i_y with a test current into the break, both currents
+    taken in the direction of the loop. T = (Tv Ti - 1) / (Tv + Ti + 2) holds whatever the loading
+    on either side.
+    """
+    tv = np.asarray(voltage_ratio, dtype=complex)
+    ti = np.asarray(current_ratio, dtype=complex)
+    if tv.shape != ti.shape:
+        raise MeasureError("voltage and current ratios differ in length")
+    if tv.size == 0:
+        raise MeasureError("the ratios are empty")
+    if not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti))):
+        raise MeasureError("a ratio has a value that is not finite")
+    denominator = tv + ti + 2
+    if np.any(np.abs(denominator) < 1e-12 * (np.abs(tv) + np.abs(ti) + 2)):
+        raise MeasureError("Tv + Ti + 2 vanishes, so the two injections do not fix the loop gain")
+    return (tv * ti - 1) / denominator
 
 
 def low_frequency_gain_db(frequency, output, source):

@@ -6,6 +6,8 @@ import pytest
 from storvga.measure import (
     MeasureError,
     compression_point,
+    double_injection,
+    hold_stops,
     element_ratio,
     farthest_from,
     low_frequency_gain_db,
@@ -16,6 +18,7 @@ from storvga.measure import (
     tone_amplitude,
     window_mean,
     worst_against,
+    worst_deviation,
 )
 
 
@@ -206,3 +209,91 @@ def test_farthest_from_rejects_missing_or_garbled_values():
         farthest_from([], 1.6)
     with pytest.raises(MeasureError):
         farthest_from([1.5, float("inf")], 1.6)
+
+
+def loaded_loop(frequency, unity, second_pole, output_ohm, load_ohm, load_farad):
+    """Integrator loop whose driver has an output resistance and whose load an RC input.
+
+    Returns the true loop gain and the two injection ratios at the break between them.
+    """
+    s = 2j * math.pi * frequency
+    forward = integrator_loop(unity, second_pole, frequency)
+    load = load_ohm / (1 + s * load_ohm * load_farad)
+    true = forward * load / (load + output_ohm)
+    voltage_ratio = forward + output_ohm / load
+    current_ratio = (1 + forward) * load / output_ohm
+    return true, voltage_ratio, current_ratio
+
+
+def test_double_injection_recovers_a_loaded_loop():
+    frequency = np.logspace(1, 9, 801)
+    true, voltage_ratio, current_ratio = loaded_loop(frequency, 1e6, 3e6, 20e3, 200e3, 1e-12)
+    loop = double_injection(voltage_ratio, current_ratio)
+    assert np.allclose(loop, true, rtol=1e-9)
+    margin = phase_margin(frequency, loop)
+    assert margin == pytest.approx(phase_margin(frequency, true), abs=0.01)
+    # the voltage ratio alone reads the margin too high here
+    assert phase_margin(frequency, voltage_ratio) > margin + 5
+
+
+def test_double_injection_either_order_and_sign():
+    frequency = np.logspace(1, 9, 801)
+    true, voltage_ratio, current_ratio = loaded_loop(frequency, 1e6, 3e6, 20e3, 200e3, 1e-12)
+    assert np.allclose(double_injection(current_ratio, voltage_ratio), true, rtol=1e-9)
+    # a current ratio of the wrong sign is not the same loop
+    assert not np.allclose(double_injection(voltage_ratio, -current_ratio), true, rtol=0.1)
+
+
+def test_double_injection_rejects_garbled_input():
+    with pytest.raises(MeasureError):
+        double_injection([1.0, 2.0], [1.0])
+    with pytest.raises(MeasureError):
+        double_injection([1.0, float("nan")], [1.0, 2.0])
+    with pytest.raises(MeasureError):
+        double_injection([-1.0], [-1.0])
+    with pytest.raises(MeasureError):
+        double_injection([], [])
+
+
+def test_hold_stops_span_the_hold():
+    stops = hold_stops(2.2e-6, 0.6e-6, 10e-9)
+    assert stops.size == 61
+    assert stops[0] == pytest.approx(2.2e-6)
+    assert stops[-1] == pytest.approx(2.8e-6)
+
+
+def test_hold_stops_reject_bad_spans():
+    with pytest.raises(MeasureError):
+        hold_stops(2e-6, 0.6e-6, 0.25e-6)
+    with pytest.raises(MeasureError):
+        hold_stops(2e-6, -0.6e-6, 10e-9)
+    with pytest.raises(MeasureError):
+        hold_stops(float("nan"), 0.6e-6, 10e-9)
+
+
+def test_worst_deviation_finds_a_late_excursion():
+    # an offset that leaves its final value again after the first reading, as a slow loop does
+    time = np.linspace(0, 4e-6, 4001)
+    final = 1.0e-3
+    value = final + 8e-3 * np.exp(-time / 1e-6) + 4e-3 * np.exp(-((time - 2.4e-6) / 0.2e-6) ** 2)
+    stops = hold_stops(2e-6, 0.6e-6, 10e-9)
+    readings = [window_mean(time, value, stop, 100e-9) for stop in stops]
+    error, index = worst_deviation(readings, final)
+    assert stops[index] > 2.3e-6
+    assert error > abs(readings[0] - final) + 1e-3
+
+
+def test_worst_deviation_either_order_and_sign():
+    assert worst_deviation([1.0, 4.0, 2.5], 2.0) == (2.0, 1)
+    assert worst_deviation([2.5, 4.0, 1.0], 2.0) == (2.0, 1)
+    assert worst_deviation([3.0, -1.0], 0.5) == (2.5, 0)
+    assert worst_deviation([-1.0, 3.0], 0.5) == (2.5, 1)
+
+
+def test_worst_deviation_rejects_garbled_input():
+    with pytest.raises(MeasureError):
+        worst_deviation([], 0.0)
+    with pytest.raises(MeasureError):
+        worst_deviation([1.0, float("inf")], 0.0)
+    with pytest.raises(MeasureError):
+        worst_deviation([1.0], float("nan"))

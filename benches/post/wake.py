@@ -5,9 +5,11 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from storvga import runfiles
-from storvga.measure import MeasureError, tone_amplitude, window_mean
+from storvga.measure import MeasureError, hold_stops, tone_amplitude, window_mean, worst_deviation
 
 WAKE = 2e-6
+HOLD = 0.6e-6
+STEP = 10e-9
 AFTER_READY = 2.5e-6
 
 
@@ -30,8 +32,15 @@ def gain_db(stop):
     return 20 * math.log10(tone_amplitude(time, output, stop, tone) / tone_amplitude(time, source, stop, tone))
 
 
-wake_offset = 1e3 * window_mean(time, output, enable + WAKE, 1 / tone)
-print(f"wake_offset_mv = {wake_offset:.3f}")
-print(f"offset_err_mv = {abs(wake_offset - final_offset):.3f}")
-print(f"gain_err_db = {abs(gain_db(enable + WAKE) - final_gain):.4f}")
+# from the wake time on, every reading must stay within the limit
+stops = hold_stops(enable + WAKE, HOLD, STEP)
+offsets = [1e3 * window_mean(time, output, stop, 1 / tone) for stop in stops]
+gains = [gain_db(stop) for stop in stops]
+offset_error, offset_index = worst_deviation(offsets, final_offset)
+gain_error, gain_index = worst_deviation(gains, final_gain)
+print(f"wake_offset_mv = {offsets[0]:.3f}")
+print(f"offset_err_mv = {offset_error:.3f}")
+print(f"offset_err_at_us = {1e6 * (stops[offset_index] - enable):.2f}")
+print(f"gain_err_db = {gain_error:.4f}")
+print(f"gain_err_at_us = {1e6 * (stops[gain_index] - enable):.2f}")
 print(f"gain_db = {gain_db(enable + AFTER_READY):.3f}")

@@ -25,9 +25,12 @@ vcsret cms_out cshold 0
 lcs cshold cms_in 1e9
 cshold cshold 0 1
 
-* control loops, each broken at its sense input
+* control loops, each broken at its sense input; a test voltage in series or a
+* test current into the driving side, one at a time
 vtri_break vtri_sense vtri dc 0 ac 0
 vlim_break vlim_sense vlim dc 0 ac 0
+itri_inject 0 vtri dc 0 ac 0
+ilim_inject 0 vlim dc 0 ac 0
 
 vsp sp 0 dc 0.9 ac 0.5
 vsn sn 0 dc 0.9 ac -0.5
@@ -106,18 +109,27 @@ let vl3 = vl - 0.03
 set follow1 = "$&vl1"
 set follow2 = "$&vl2"
 set follow3 = "$&vl3"
-alter vtri_break acmag = 1
 foreach vset $follow1 $follow2 $follow3
   alter vc dc = $vset
+  alter vtri_break acmag = 1
   ac dec 20 1 1e10
-  wrdata ctrl_buffer_{$vset}.txt v(vtri) v(vtri_sense)
+  wrdata ctrl_buffer_{$vset}_v.txt v(vtri) v(vtri_sense)
+  alter vtri_break acmag = 0
+  alter itri_inject acmag = 1
+  ac dec 20 1 1e10
+  wrdata ctrl_buffer_{$vset}_i.txt i(vtri_break)
+  alter itri_inject acmag = 0
 end
-alter vtri_break acmag = 0
-alter vlim_break acmag = 1
 foreach vset 0 $follow2 $vfull
   alter vc dc = $vset
+  alter vlim_break acmag = 1
   ac dec 20 1 1e10
-  wrdata ctrl_replica_{$vset}.txt v(vlim) v(vlim_sense)
+  wrdata ctrl_replica_{$vset}_v.txt v(vlim) v(vlim_sense)
+  alter vlim_break acmag = 0
+  alter ilim_inject acmag = 1
+  ac dec 20 1 1e10
+  wrdata ctrl_replica_{$vset}_i.txt i(vlim_break)
+  alter ilim_inject acmag = 0
 end
 .endc
 .end

@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 
 from storvga import runfiles
-from storvga.measure import low_frequency_gain_db, margin_from_peaking, peaking_db, phase_margin
+from storvga.measure import double_injection, low_frequency_gain_db, margin_from_peaking, peaking_db, phase_margin
 
 folder = runfiles.run_folder()
 
@@ -68,17 +68,26 @@ print(f"cmfb_stage1_pm_deg = {min(common_margins['cmfb_normal'], common_margins[
 print(f"cmfb_stage2_pm_deg = {min(common_margins['cms_normal'], common_margins['cms_fast']):.2f}")
 print(f"cmfb_pm_deg = {min(common_margins.values()):.2f}")
 
-# control loops: T = -v(out) / v(sense) with the test voltage between them
+# control loops, voltage and current injection at each break (Middlebrook): Tv = -v(out) / v(sense);
+# the probe current i(break) flows from the sense side to the output, so the current on into the
+# load is i_y = -i(break) and the driver's share of the unit test current is i_x = i_y - 1
 ctrl_margins = {}
 for loop in ("buffer", "replica"):
-    paths = sorted(glob.glob(os.path.join(folder, f"ctrl_{loop}_*.txt")))
+    paths = sorted(glob.glob(os.path.join(folder, f"ctrl_{loop}_*_v.txt")))
     if len(paths) != 3:
         sys.exit(f"expected three {loop} loop runs, found {len(paths)}")
     margins = []
     for path in paths:
         frequency, (output, sense) = complex_columns(path, 2)
-        margin = phase_margin(frequency, -output / sense)
-        print(f"ctrl {loop} {os.path.basename(path)}: {margin:.2f} deg")
+        current_frequency, (probe,) = complex_columns(path[: -len("_v.txt")] + "_i.txt", 1)
+        if current_frequency.shape != frequency.shape or not np.allclose(current_frequency, frequency):
+            sys.exit(f"{os.path.basename(path)}: the current-injection sweep differs from the voltage one")
+        load_current = -probe
+        loop_gain = double_injection(-output / sense, -(load_current - 1) / load_current)
+        margin = phase_margin(frequency, loop_gain)
+        voltage_margin = phase_margin(frequency, -output / sense)
+        name = os.path.basename(path)[: -len("_v.txt")]
+        print(f"ctrl {loop} {name}: {margin:.2f} deg ({voltage_margin:.2f} deg from the voltage ratio alone)")
         margins.append(margin)
     if all(math.isinf(margin) for margin in margins):
         sys.exit(f"the {loop} loop reaches a loop gain of one in no run, so its margin was not measured")

@@ -411,14 +411,14 @@ N 1700 320 1740 320 {lab=vdd}
 C {lab_pin.sym} 1740 320 2 0 {name=lMO_B sig_type=std_logic lab=vdd}
 T {second stage in weak inversion so vlim reaches vdd - 0.15 V; its lower Vsg than MPM costs under 1 mV at the input} 1760 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 320 0 0 {name=MON
-W=16
+W=48
 L=16
-nf=2
+nf=6
 mult=1
-ad=2.32
-as=4.64
-pd=16.58
-ps=33.16
+ad=6.96
+as=9.28
+pd=49.74
+ps=66.32
 nrd=0
 nrs=0
 sa=0
@@ -432,7 +432,7 @@ C {lab_pin.sym} 2080 320 0 0 {name=lMON_G sig_type=std_logic lab=b}
 C {lab_pin.sym} 2120 350 2 0 {name=lMON_S sig_type=std_logic lab=vss}
 N 2120 320 2160 320 {lab=vss}
 C {lab_pin.sym} 2160 320 2 0 {name=lMON_B sig_type=std_logic lab=vss}
-T {second-stage sink, twice MB on b, so both stages keep one current ratio at every corner} 2180 360 0 0 0.2 0.2 {}
+T {second-stage sink, six times MB on b, so the output pole stays well above the crossing with the sense load at vlim_sense counted; both stages keep one current ratio at every corner} 2180 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MT1
 W=1
 L=2

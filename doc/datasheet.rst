@@ -185,7 +185,10 @@ their state at ff 85 C (Design failures, "Sequencer flops lost their state
 at ff 85 C"). Ready rises 1.63 us after en at every corner. Compression
 misses the 0.4 Vppd stretch row at three corners (0.25 Vppd at ss -40 C
 1.6 V), because the followers' output common mode leaves little room below
-it. Stage margins are estimates from closed-loop peaking through the
+it. The margins of the replica loop and the vtri buffer come from voltage
+and current injection at the same break (Middlebrook's double injection),
+because the eight triode gates on vlim_sense load the replica's output, so
+the voltage ratio alone reads the margin high. Stage margins are estimates from closed-loop peaking through the
 two-pole relation, which reads 65.5 deg for a response with no peaking, so
 that figure is a lower bound. The operating point of the noise deck at one
 corner converged only through ngspice's transient fallback, which the
@@ -210,7 +213,12 @@ loops (gain_window, ctrl_stability), two harder wake cases
 (wake_offset_mixer, wake_offset_range), and the wake gain at minimum gain
 (wake_gain_min), because the specification's wake row names no gain
 setting. Their figures are in the results
-table above. With the load-gate kick and the later gear drops the loop meets
+table above. The wake deck reads the offset as the mean over one tone period
+and the gain by a one-bin DFT over one period, in windows that end every
+10 ns from 2 us to 2.6 us after en, and the wake rows take the worst error
+against the settled values of the same instance. wake_offset_seeds holds
+the offset error at ss 85 C 1.6 V, the corner of its worst error, with 20
+seeds. With the load-gate kick and the later gear drops the loop meets
 the specification's wake offset at every corner. With 2 mV at the source it
 misses 10 mV at the slow corners, and it cannot slew the whole correction
 range within the wake, because the chain clips at about 0.25 V and the fast

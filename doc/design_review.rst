@@ -238,7 +238,8 @@ Simulation of the first cut
        gmL (R || Rtri) = 1.6 and drives vtri through a buffer. Triodes
        widened to 16 to 20.5 um per unit.
      - gain_window: 1.49 to 1.65 over the five corners; crossed corners 1.50 to
-       1.68 (make crossed); ctrl_stability 59.4 deg or more
+       1.68 (make crossed); ctrl_stability 54.2 deg or more from both
+       injections (scratch stb runs at the five corners)
    * - F6
      - Gain had not settled at 2 us at minimum gain (ss -40 C, -2.3 to
        -2.8 dB).
@@ -676,3 +677,29 @@ and a step back to maximum gain leaves the output clipped for about 40 us.
 Not run in that review: whole sign-offs, ac_gain and gain_monotonic, kicked
 transients at ss 85 C and ff -40 C, crossed corners, noise, compression and
 power.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - H1
+     - The wake offset was read at 2 us only; at ss 85 C one seed of 17
+       rose from 10.0 to 10.4 mV after 2 us.
+     - moderate
+     - The post reads the worst error from 2 to 2.6 us after en; a row runs
+       20 seeds there.
+     - wake_offset_seeds (see the results table)
+   * - H2
+     - Control-loop margins were read from the voltage ratio alone, which the
+       sense load overstates: 37.8 deg at ff -40 C.
+     - moderate
+     - Double injection; the replica's second-stage sink three times wider.
+     - ctrl_stability (see the results table)

@@ -857,3 +857,27 @@ The row that holds this case runs a 5 mV tone. With the 0.25 mV tone of the
 maximum-gain rows the output tone at minimum gain is about 10 uV, and a
 drift of 30 uV in the output offset within the 100 ns window moves the
 one-bin reading by several dB.
+
+Control-loop margins read high
+------------------------------
+
+The stability bench broke the replica loop of the gain control between vlim
+and vlim_sense and read its margin from the voltage ratio alone. The eight
+triode gates on vlim_sense are not a small load against the output
+resistance of the replica's second stage, so that ratio read the margin
+high: at ff -40 C 1.98 V and vctrl = 0 it read 59.3 deg, where voltage and
+current injection at the same break read 37.8 deg, and 42.6 deg at
+0.9 vlim (stb at that corner on the circuit of commit a7e5059). At tt the
+two readings were 64.7 and 46.3 deg.
+
+Fix: the bench injects a test voltage and then a test current at each
+break of the two control loops, and the post combines them by Middlebrook's
+relation. The replica's second-stage sink MON is three times wider, which
+raises the output pole above the crossing with the sense load counted. On
+this circuit stb reads the replica loop at 54.2 deg or more over the five
+corners (54.2 deg at ff -40 C and 0.9 vlim) and the buffer at 76.6 deg or
+more (scratch stb runs at the five corners). Tried at ff -40 C first: a
+nulling resistor 1.5 times longer (41.4 deg at vctrl = 0, 37.9 deg at
+0.9 vlim), twice as long (42.8 and 8.5 deg), half as long (33.0 and
+38.2 deg), the sink twice as wide (51.7 and 49.5 deg), and twice as wide
+with the longer resistor (55.5 and 42.6 deg).

@@ -157,7 +157,7 @@ Performance
 -----------
 
 Every figure in this section comes from ``signoff run signoff/storvga.toml``
-at commit a7e5059, the run that ``make test`` makes. The chain is simulated
+at commit ca37217, the run that ``make test`` makes. The chain is simulated
 from its extracted netlist (capacitance only) in every bench that contains
 it, and bias, gain control, offset loop and output stage from their
 schematics with junction areas and estimated wire loads. The rows
@@ -175,7 +175,7 @@ was cut at minimum gain (commit 050e385) and were not rerun since.
 .. include:: tables/results.rst
 
 Active power at tt, maximum gain, vdd pin and the 20 uA reference, is
-6.40 mW. The power-down current with the clock running is 0.0031 uA at tt
+6.42 mW. The power-down current with the clock running is 0.0031 uA at tt
 and 0.26 uA at ff 85 C (stretch), with the synthesised sequencer in kit cells
 at transistor level, so the figure includes its flops. The reference must
 be switched off outside the macro while en is low; the iref pin sinks it
@@ -435,7 +435,7 @@ corner with five mismatch seeds and a 5 mV tone, and holds the gain 2 us
 after en within 1 dB of the settled gain of the same instance. The 0.25 mV
 tone of the maximum-gain rows would leave about 10 uV at the output there,
 below the drift of the output's own offset. The table gives these runs from
-the signoff run at commit a7e5059 (chain extracted). ``make wake-min`` adds
+the signoff run at commit ca37217 (chain extracted). ``make wake-min`` adds
 the same deck on nominal devices and was not rerun for this commit.
 
 .. include:: tables/wake_min.rst
@@ -443,9 +443,10 @@ the same deck on nominal devices and was not rerun for this commit.
 In normal mode at vctrl = vdd the offset loop has no correction range, so
 the integrator no longer moves stage 1, and the vtri buffer's output gate is
 held at vss while vlim rises, so vlim does not move after the wake. Over the
-seeds the settled gain spreads from -16.7 to -37.8 dB, where it spread from
--15.4 to -51.3 dB before the range was cut. The gain error 2 us after en is
-at most 0.032 dB and the offset error at most 0.016 mV at every corner. No
+seeds the settled gain spreads from -16.4 to -37.4 dB, where it spread from
+-15.4 to -51.3 dB before the range was cut. The gain error from 2 us after
+en on is at most 0.028 dB and the offset error at most 0.017 mV at every
+corner. No
 row holds the wake at intermediate controls. Scratch runs at ss -40 C 1.6 V
 with vctrl at 0.8471 and 0.85 vdd, just below and just above vlim, read at
 most 0.17 dB over two seeds each, and at ff 85 C 1.98 V with vctrl at

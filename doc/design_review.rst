@@ -696,7 +696,8 @@ Later findings
      - moderate
      - The post reads the worst error from 2 to 2.6 us after en; a row runs
        20 seeds there.
-     - wake_offset_seeds (see the results table)
+     - wake_offset_seeds; seeds 1 to 20 do not reproduce that draw (at most
+       8.64 mV)
    * - H2
      - Control-loop margins were read from the voltage ratio alone, which the
        sense load overstates: 37.8 deg at ff -40 C.

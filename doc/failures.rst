@@ -881,3 +881,21 @@ nulling resistor 1.5 times longer (41.4 deg at vctrl = 0, 37.9 deg at
 0.9 vlim), twice as long (42.8 and 8.5 deg), half as long (33.0 and
 38.2 deg), the sink twice as wide (51.7 and 49.5 deg), and twice as wide
 with the longer resistor (55.5 and 42.6 deg).
+
+Wake offset read at one instant
+-------------------------------
+
+The wake post read the offset and the gain in the one window that ends 2 us
+after en. In one mismatch draw at ss 85 C 1.6 V the offset error was
+10.0 mV at 2 us, rose to 10.4 mV at 2.4 us and stayed above 10 mV to about
+2.8 us, because the residual that the gear drops leave is removed at the
+normal-mode rate after the last drop. The locked rows ran five seeds.
+
+Fix: the post reads the worst offset and gain error over windows ending
+every 10 ns from 2 us to 2.6 us after en, and the own row wake_offset_seeds
+runs 20 seeds at ss 85 C 1.6 V. Seeds 1 to 20 do not reproduce that draw.
+With the new reading the row reads at most 8.70 mV on the circuit of
+commit 1f191ec, 9.11 mV on that of 67bff29 and 8.64 mV on that of ca37217
+(scratch runs of the row, worst at 2.10 to 2.55 us), so it does not show
+the case, and no change to the circuit was made for it. The attempts on
+wake_offset_mixer that moved the gear drops act on the same cause.

@@ -188,9 +188,9 @@ misses the 0.4 Vppd stretch row at three corners (0.25 Vppd at ss -40 C
 it. The margins of the replica loop and the vtri buffer come from voltage
 and current injection at the same break (Middlebrook's double injection),
 because the eight triode gates on vlim_sense load the replica's output, so
-the voltage ratio alone reads the margin high. Stage margins are estimates from closed-loop peaking through the
-two-pole relation, which reads 65.5 deg for a response with no peaking, so
-that figure is a lower bound. The operating point of the noise deck at one
+the voltage ratio alone reads the margin high. Stage margins are estimates
+from closed-loop peaking through the two-pole relation, which reads 65.5 deg
+for a response with no peaking, so that figure is a lower bound. The operating point of the noise deck at one
 corner converged only through ngspice's transient fallback, which the
 sign-off prints as a note. The rows wake_offset_mixer and wake_offset_range
 miss and stand in ``signoff/pending`` (Offset loop and wake).
@@ -446,12 +446,12 @@ held at vss while vlim rises, so vlim does not move after the wake. Over the
 seeds the settled gain spreads from -16.4 to -37.4 dB, where it spread from
 -15.4 to -51.3 dB before the range was cut. The gain error from 2 us after
 en on is at most 0.028 dB and the offset error at most 0.017 mV at every
-corner. No
-row holds the wake at intermediate controls. Scratch runs at ss -40 C 1.6 V
-with vctrl at 0.8471 and 0.85 vdd, just below and just above vlim, read at
-most 0.17 dB over two seeds each, and at ff 85 C 1.98 V with vctrl at
-0.624 vdd 0.16 dB on nominal devices (Design failures, "Integrator wound up
-at minimum gain").
+corner. No row holds the wake at intermediate controls. Scratch runs on the
+circuit of commit a7e5059 (chain extracted) at ss -40 C 1.6 V with vctrl at
+0.8471 and 0.85 vdd, just below and just above vlim, read at most 0.17 dB
+over two seeds each, and at ff 85 C 1.98 V with vctrl at 0.624 vdd 0.16 dB
+on nominal devices (Design failures, "Integrator wound up at minimum
+gain").
 
 Delayed tone and fast mode tied low
 -----------------------------------
@@ -567,7 +567,9 @@ Gain control (``vga_ctrl``)
    gated by vctrl. The gate sits there in any case once vtri is clipped at
    vlim, so at minimum gain it has no slew to make while vlim rises at wake.
    The comparator's built-in offset keeps its output below 0.2 V up to
-   25 mV above vlim, where the buffer may still regulate.
+   25 mV above vlim, where the buffer may still regulate (scratch DC sweeps
+   at the five corners on the circuit of commit a7e5059, vga_ctrl from its
+   schematic).
 
 Offset loop (``vga_dcoc``)
    A two-stage Miller integrator. The first stage is a PMOS pair degenerated

@@ -91,12 +91,18 @@ def hold_stops(start, hold, step):
 
 def worst_deviation(readings, reference):
     """Largest distance of the readings from reference, and the index of the reading that has it."""
+    signed, index = worst_signed_deviation(readings, reference)
+    return abs(signed), index
+
+
+def worst_signed_deviation(readings, reference):
+    """The reading farthest from reference, less reference (so with its sign), and its index."""
     readings = _finite("readings", readings)
     if not math.isfinite(reference):
         raise MeasureError("reference is not finite")
-    distance = np.abs(readings - reference)
-    index = int(np.argmax(distance))
-    return float(distance[index]), index
+    deviation = readings - reference
+    index = int(np.argmax(np.abs(deviation)))
+    return float(deviation[index]), index
 
 
 def phase_margin(frequency, loop_gain):

@@ -19,6 +19,7 @@ from storvga.measure import (
     window_mean,
     worst_against,
     worst_deviation,
+    worst_signed_deviation,
 )
 
 
@@ -290,6 +291,14 @@ def test_worst_deviation_either_order_and_sign():
     assert worst_deviation([-1.0, 3.0], 0.5) == (2.5, 1)
 
 
+def test_worst_signed_deviation_keeps_the_sign_either_order():
+    assert worst_signed_deviation([1.0, 4.0, 2.5], 2.0) == (2.0, 1)
+    assert worst_signed_deviation([2.5, 4.0, 1.0], 2.0) == (2.0, 1)
+    assert worst_signed_deviation([2.0, -1.5], 0.5) == (-2.0, 1)
+    assert worst_signed_deviation([-1.5, 2.0], 0.5) == (-2.0, 0)
+    assert worst_signed_deviation([0.0, 3.5], 0.5) == (3.0, 1)
+
+
 def test_worst_deviation_rejects_garbled_input():
     with pytest.raises(MeasureError):
         worst_deviation([], 0.0)
@@ -297,3 +306,7 @@ def test_worst_deviation_rejects_garbled_input():
         worst_deviation([1.0, float("inf")], 0.0)
     with pytest.raises(MeasureError):
         worst_deviation([1.0], float("nan"))
+    with pytest.raises(MeasureError):
+        worst_signed_deviation([1.0, float("nan")], 0.0)
+    with pytest.raises(MeasureError):
+        worst_signed_deviation([], 0.0)

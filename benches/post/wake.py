@@ -5,7 +5,7 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from storvga import runfiles
-from storvga.measure import MeasureError, hold_stops, tone_amplitude, window_mean, worst_deviation
+from storvga.measure import MeasureError, hold_stops, tone_amplitude, window_mean, worst_deviation, worst_signed_deviation
 
 WAKE = 2e-6
 HOLD = 0.6e-6
@@ -36,10 +36,12 @@ def gain_db(stop):
 stops = hold_stops(enable + WAKE, HOLD, STEP)
 offsets = [1e3 * window_mean(time, output, stop, 1 / tone) for stop in stops]
 gains = [gain_db(stop) for stop in stops]
-offset_error, offset_index = worst_deviation(offsets, final_offset)
+offset_deviation, offset_index = worst_signed_deviation(offsets, final_offset)
+offset_error = abs(offset_deviation)
 gain_error, gain_index = worst_deviation(gains, final_gain)
 print(f"wake_offset_mv = {offsets[0]:.3f}")
 print(f"offset_err_mv = {offset_error:.3f}")
+print(f"offset_dev_mv = {offset_deviation:.3f}")
 print(f"offset_err_at_us = {1e6 * (stops[offset_index] - enable):.2f}")
 print(f"gain_err_db = {gain_error:.4f}")
 print(f"gain_err_at_us = {1e6 * (stops[gain_index] - enable):.2f}")

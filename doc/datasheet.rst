@@ -218,7 +218,8 @@ and the gain by a one-bin DFT over one period, in windows that end every
 10 ns from 2 us to 2.6 us after en, and the wake rows take the worst error
 against the settled values of the same instance. wake_offset_seeds holds
 the offset error at ss 85 C 1.6 V, the corner of its worst error, with 20
-seeds. With the load-gate kick and the later gear drops the loop meets
+seeds, and wake_offset_spread reads the signed errors of the same 20 runs
+as mean and 3 sigma, as the offset rows do. With the load-gate kick and the later gear drops the loop meets
 the specification's wake offset at every corner. With 2 mV at the source it
 misses 10 mV at the slow corners, and it cannot slew the whole correction
 range within the wake, because the chain clips at about 0.25 V and the fast
@@ -347,7 +348,7 @@ corner, because logic has no process corner.
 the kit and2 clock gate and output buffers at transistor level, and puts the
 model with its default parameters in place of the core. The defaults are the
 model bench's fit at tt 27 C 1.8 V, rounded, from a run of that bench alone
-on the circuit of commit 29947f8 with the chain extracted. The clock is 20 MHz
+on the circuit of commit 1cff48f with the chain extracted. The clock is 20 MHz
 with 1 ns edges, and the inputs see a 0.25 mV tone at 10 MHz through 500 ohm
 per side. Two transients of 41.4 us each run one full wake and then wakes cut
 by en, or by rst_n, after every gated clock cycle from before the first
@@ -414,15 +415,19 @@ At sf -40 C 1.6 V the offset loop keeps 31.7 deg of margin and its
 common-mode loop 44.0 deg, under the 45 deg of the stability rows, because
 the integrator's nulling zero moves into the right half-plane there. At
 ff 85 C 1.6 V the integrator's DC gain is 55.0 dB (54.7 dB with high
-passives) against its 60 dB budget. Both cases stand in
-``signoff/pending``. The target does not run fs 85 C 1.98 V, a crossing
+passives) against its 60 dB budget. The target was not rerun after pair 0's
+well was moved onto its tail. Scratch stb runs of three of these corners on
+the circuit of commit 1cff48f read 33.45 and 44.02 deg at sf -40 C 1.6 V,
+which stand in ``signoff/pending``, and a DC gain of 63.2 and 62.73 dB at
+ff 85 C 1.6 V, which meets the budget. The target does not run fs 85 C 1.98 V, a crossing
 that the ranges also allow; there the fast-mode offset loop is close to
 oscillation, the normal-mode loop corner falls to a few kilohertz, and the
 wake misses both wake limits. The
 residual offset reads 0 mV because these runs carry no mismatch. The wake
-deck is not part of this target. A run of it at ss 85 C 1.6 V with low
-passives and samples 1 to 5, made while reviewing the wake fix, read up to
-21.1 mV against the 10 mV wake limit, which also stands in
+deck is not part of this target. A scratch run of it at ss 85 C 1.6 V with
+low passives and samples 1 to 5, with the reading from 2 to 2.6 us, read up
+to 15.58 mV against the 10 mV wake limit on the circuit of commit 1cff48f
+(20.51 mV before the change of pair 0), which also stands in
 ``signoff/pending``.
 
 .. include:: tables/crossed.rst
@@ -573,10 +578,16 @@ Gain control (``vga_ctrl``)
 
 Offset loop (``vga_dcoc``)
    A two-stage Miller integrator. The first stage is a PMOS pair degenerated
-   by two 2.2 Mohm res_high_po halves around one tail, with four groups of
+   by two 1.8 Mohm res_high_po halves around one tail, with four groups of
    copies (29, 12, 5 and 3 units) that join through switches at their gates
    and drains in fast mode, and shared cascoded NMOS loads with a
-   current-mode CMFB. A low-Vgs nfet_01v8_lvt second stage with 10 pF Miller
+   current-mode CMFB. The pair's n-well sits on the tail node. On its
+   sources, the gate-to-well capacitance of the weakly inverted pair would
+   store the fast loop's approach behind the degeneration and return it
+   after the groups drop. With the body effect, 1.8 Mohm gives about the
+   normal-mode transconductance that 2.2 Mohm gave with the well on the
+   sources. While gear 1 is on, a switch joins the tail node to group 1's
+   tail, which charges the pair's well capacitance within the fast window. A low-Vgs nfet_01v8_lvt second stage with 10 pF Miller
    capacitors and nulling resistors drives a degenerated PMOS transconductor,
    biased from the constant-gm core, which returns the correction current
    into the stage 1 load gates. Switches between vdd and the sources of its

@@ -694,13 +694,89 @@ Later findings
      - The wake offset was read at 2 us only; at ss 85 C one seed of 17
        rose from 10.0 to 10.4 mV after 2 us.
      - moderate
-     - The post reads the worst error from 2 to 2.6 us after en; a row runs
-       20 seeds there.
-     - wake_offset_seeds; seeds 1 to 20 do not reproduce that draw (at most
-       8.64 mV)
+     - Read from 2 to 2.6 us. Pair 0's well moved onto its tail, which
+       stored the fast loop's approach (Review of pair 0's well).
+     - wake_offset_seeds and wake_offset_spread (see the results table)
    * - H2
      - Control-loop margins were read from the voltage ratio alone, which the
        sense load overstates: 37.8 deg at ff -40 C.
      - moderate
      - Double injection; the replica's second-stage sink three times wider.
      - ctrl_stability (see the results table)
+
+Review of pair 0's well
+-----------------------
+
+The integrator's pair 0 had its n-well moved from each source onto the
+shared tail s0 (commit 6eb4b4a). That version was reviewed by a reviewer who
+had no part in it, with scratch runs against the circuit before on the same
+decks (ac_gain, an operating-point deck at 13 corners, stb at sf -40 C, the
+model bench with the Miller capacitors halved, op_offset with ten seeds,
+noise and wakes with probes). The fixes in the table were made after it and
+are in commit 1cff48f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - K1
+     - The body effect lowered pair 0's normal-mode transconductance to 0.83
+       of its value, so with the Miller capacitors halved the model's loop
+       corner met 100 kHz at both ff corners (97.2 and 93.4 kHz) and the
+       fault was no longer caught.
+     - serious
+     - Degeneration 1.8 Mohm instead of 2.2 Mohm.
+     - the fault runs of the signoff run (see Faults in the datasheet)
+   * - K2
+     - With about 1.6 pF on s0 and only the pair's 0.2 uA tail to charge it,
+       s0 was 0.69 V at 2.6 us against 1.03 V settled at ss 85 C (seed 1),
+       and the offset error kept growing after the read window.
+     - serious
+     - A switch joins s0 to group 1's tail while gear 1 is on.
+     - wake_offset_seeds, wake_offset_spread; the second review below
+   * - K3
+     - mode_step at ff -40 C 1.98 V, seeds 1 to 10, rose from -4.15 to
+       -4.69 mV (3 sigma) and offset from -7.67 to -8.71 mV.
+     - minor
+     - As K1.
+     - mode_step and offset_corners (see the results table)
+   * - K4
+     - MT0 keeps 0.159 V of drain room at sf -40 C 1.6 V, against 0.195 V,
+       and its current falls 4 % there.
+     - note
+     - None. The smaller degeneration lowers s0.
+     - the second review below
+   * - K5
+     - The n-well junction to substrate, 0.15 to 0.25 pF by estimate, is not
+       in the schematic.
+     - note
+     - An estimated 250 fF from s0 to vss.
+     - every run of the changed circuit
+   * - K6
+     - The documents, the pending reasons and the model's defaults still
+       described the well on each source.
+     - note
+     - Brought in line, defaults from the model bench's tt fit.
+     - model bench at tt (scratch run)
+   * - K7
+     - At sf -40 C 1.6 V pair 0's sources are still 0.2 V short of their
+       settled level 2.8 us after en, in both versions.
+     - note
+     - None. The wake there reads 0.62 and 0.77 mV (seeds 1 and 2).
+     - the reviewer's scratch wake at sf -40 C
+
+Checked and found sound in that review: stb at sf -40 C 1.6 V (33.1 and
+43.97 deg, against 32.15 and 43.98), noise at ss 85 C (12.807 nV/rtHz in
+both versions), the wake with 2 mV at the source at ss -40 C over seeds 1
+to 5 (6.10 to 14.59 mV, against 5.96 to 14.72 mV), the absence of any
+forward-biased junction at sf -40 C with 250 fF added on s0, and the
+absence of any reference to these nodes in the layout and flow. Not run in
+that review: the 20-seed wake, the wake rows at tt and the ff corners,
+wake_offset_range, the 50-seed offset rows, stb at the five locked corners,
+ac_gain beyond ss 85 C, compression, power, start-up, power-down current and
+make crossed.

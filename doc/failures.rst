@@ -704,9 +704,14 @@ bandwidth row, reads 150.9 MHz on the candidate against 159.8 MHz before
 (two 1100 um halves) keeps that node moving with the signal. In scratch runs
 it gave 62.98 and 62.67 dB at the two ff 85 C 1.6 V corners and 172.2 and
 157.1 MHz in ac_gain at ff_085C_1v60 and ss_085C_1v60. It was not adopted,
-because its wake runs were not made. Neither version is in the landed
-circuit yet, for the reasons given in the entry on the nulling zero, and the
-case stands open in ``signoff/pending``.
+because its wake runs were not made.
+
+The well on the tail was later landed for the wake (entry "Pair 0 returned
+the fast loop's approach after the gears dropped"), with 1.8 Mohm of
+degeneration and a switch to group 1's tail, but without the triode
+nulling devices. A scratch stb run of the crossed corners on that circuit
+(commit 1cff48f) reads the DC gain at 63.2 dB at ff_085C_1v60 and 62.73 dB
+with high passives, so the case is closed.
 
 Sequencer flops lost their state at ff 85 C
 -------------------------------------------
@@ -894,8 +899,67 @@ normal-mode rate after the last drop. The locked rows ran five seeds.
 Fix: the post reads the worst offset and gain error over windows ending
 every 10 ns from 2 us to 2.6 us after en, and the own row wake_offset_seeds
 runs 20 seeds at ss 85 C 1.6 V. Seeds 1 to 20 do not reproduce that draw.
-With the new reading the row reads at most 8.70 mV on the circuit of
+With the new reading they read at most 8.70 mV on the circuit of
 commit 1f191ec, 9.11 mV on that of 67bff29 and 8.64 mV on that of ca37217
-(scratch runs of the row, worst at 2.10 to 2.55 us), so it does not show
-the case, and no change to the circuit was made for it. The attempts on
-wake_offset_mixer that moved the gear drops act on the same cause.
+(scratch runs of the row, worst at 2.10 to 2.55 us). Their signed errors
+on ca37217 have a mean of 0.26 mV and a sigma of 5.66 mV, so |mean| +
+3 sigma is 17.2 mV, and the own row wake_offset_spread reads the same 20
+runs that way. The cause is given in the next entry.
+
+Pair 0 returned the fast loop's approach after the gears dropped
+----------------------------------------------------------------
+
+Nodes saved in a scratch wake run of seed 2 at ss 85 C 1.6 V showed the
+integrator's differential output moving by 0.8 mV in the 0.7 us after the
+last gear drop, which the chain turns into about 7 mV at the output. Of the
+charge, about 10 fC, pair 0 gave nearly all, while the loads, the copy
+groups and the switches gave under 1 fC. Pair 0 runs in weak inversion, so
+most of its gate capacitance is gate-to-well, about 0.8 pF a side, and with
+the well on each source it sat between gate and source behind 2.2 Mohm.
+The pair's transconductance then had a lead with a time constant near
+0.3 us. While the fast loop pulled the output onto its null, the lead
+stored a charge in proportion to the approach, and the pair returned it
+after the groups had dropped out, when only the slow normal-mode loop was
+left. Its sign and size follow the offset that the fast loop removed, so
+the error spreads with mismatch.
+
+Fix: the pair's well sits on the shared tail s0, so the gate-to-well charge
+is common mode. The same scratch run with the well on s0 read 0.46 fC from
+the pair in the 100 ns before 1 us after en, against 6.7 fC. Two further
+changes were needed, and the table gives each step. With the well on s0,
+about 1.6 pF had to be charged by the pair's own 0.2 uA tail, and at
+ss 85 C with low passives s0 was still 0.13 V short of its settled level
+2.6 us after en. The pair then carried less than its tail and the output
+drifted away from its settled offset. A switch now joins s0 to group 1's
+tail, 29 times larger, while gear 1 is on. The body effect also lowered the
+pair's normal-mode transconductance, so the loop corner fell by a tenth
+(30.84 against 34.23 kHz at ss 85 C), and the model's loop corner with the
+Miller capacitors halved no longer missed its limit at the ff corners (97.2
+and 93.4 kHz, found in the review of the change). The degeneration is now
+1.8 Mohm, and an estimated 250 fF of well junction sits on s0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Figures
+   * - none (circuit of ca37217)
+     - wake_offset_seeds 8.64 mV, wake_offset_spread 17.2 mV; 20.51 mV at
+       ss 85 C 1.6 V with low passives over samples 1 to 5
+   * - well of pair 0 on s0
+     - wake_offset_seeds 5.15 mV, wake_offset_spread 8.30 mV; 25.10 mV with
+       low passives, so the change worsened a listed miss by a fifth and
+       was not kept alone
+   * - as above, with s0 joined to group 1's tail while gear 1 is on
+     - wake_offset_seeds 4.47 mV, wake_offset_spread 6.49 mV; 16.84 mV with
+       low passives
+   * - as above, with 1.8 Mohm and the well junction estimate (kept)
+     - wake_offset_seeds 4.26 mV, wake_offset_spread 6.57 mV; 15.58 mV with
+       low passives; wake_offset_mixer 13.24 mV (14.72 mV before) and
+       wake_offset_range 309.9 mV (304.6 mV before); loop corner 36.37 kHz
+       at ss 85 C
+
+All runs are signoff sim of scratch configurations of the two rows and of
+the five seeds with low passives, with the new reading, the chain extracted
+and the other blocks from their schematics. Adding the switch changes the
+mismatch draw, so seeds compare only within one change.

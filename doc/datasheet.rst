@@ -157,7 +157,7 @@ Performance
 -----------
 
 Every figure in this section comes from ``signoff run signoff/storvga.toml``
-at commit ca37217, the run that ``make test`` makes. The chain is simulated
+at commit d2e2701, the run that ``make test`` makes. The chain is simulated
 from its extracted netlist (capacitance only) in every bench that contains
 it, and bias, gain control, offset loop and output stage from their
 schematics with junction areas and estimated wire loads. The rows
@@ -170,13 +170,14 @@ cell is a corner that the row does not name, and "(misses)" marks a value
 outside the limit. The records of the make targets further below (model
 over temperature, two-tone, long Monte Carlo, crossed corners, delayed tone
 and fast mode tied low) were made on the circuit before the correction range
-was cut at minimum gain (commit 050e385) and were not rerun since.
+was cut at minimum gain (commit 050e385), and so before pair 0's well moved
+onto its tail, and were not rerun since.
 
 .. include:: tables/results.rst
 
 Active power at tt, maximum gain, vdd pin and the 20 uA reference, is
-6.42 mW. The power-down current with the clock running is 0.0031 uA at tt
-and 0.26 uA at ff 85 C (stretch), with the synthesised sequencer in kit cells
+6.42 mW. The power-down current with the clock running is 0.0033 uA at tt
+and 0.29 uA at ff 85 C (stretch), with the synthesised sequencer in kit cells
 at transistor level, so the figure includes its flops. The reference must
 be switched off outside the macro while en is low; the iref pin sinks it
 whenever it flows. The power deck sets
@@ -211,23 +212,24 @@ specification's: the residual offset and the mode step at every corner with
 50 seeds (offset_corners, mode_step), the gain-control end point and its
 loops (gain_window, ctrl_stability), two harder wake cases
 (wake_offset_mixer, wake_offset_range), and the wake gain at minimum gain
-(wake_gain_min), because the specification's wake row names no gain
-setting. Their figures are in the results
-table above. The wake deck reads the offset as the mean over one tone period
-and the gain by a one-bin DFT over one period, in windows that end every
-10 ns from 2 us to 2.6 us after en, and the wake rows take the worst error
-against the settled values of the same instance. wake_offset_seeds holds
-the offset error at ss 85 C 1.6 V, the corner of its worst error, with 20
-seeds, and wake_offset_spread reads the signed errors of the same 20 runs
-as mean and 3 sigma, as the offset rows do. With the load-gate kick and the later gear drops the loop meets
-the specification's wake offset at every corner. With 2 mV at the source it
-misses 10 mV at the slow corners, and it cannot slew the whole correction
-range within the wake, because the chain clips at about 0.25 V and the fast
-loop sees no more than that. Slew boosters brought the range within 17 to
-33 mV but drove the fast loop into a limit cycle near the null, so none was
-kept (Design failures, "Whole correction range too slow to acquire"). Both
-rows stand open in ``signoff/pending`` with their best figures after three
-or more recorded attempts.
+(wake_gain_min), because the specification's wake row names no gain setting.
+Their figures are in the results table above. The wake deck reads the offset
+as the mean over one tone period and the gain by a one-bin DFT over one
+period, in windows that end every 10 ns from 2 us to 2.6 us after en, and
+the wake rows take the worst error against the settled values of the same
+instance. wake_offset_seeds holds the offset error at ss 85 C 1.6 V, the
+corner of its worst error, with 20 seeds, and wake_offset_spread reads the
+signed errors of the same 20 runs as mean and 3 sigma, as the offset rows
+do. With the load-gate kick, the later gear drops and pair 0's well on its
+tail, the loop meets the specification's wake offset at every corner. With 2
+mV at the source it misses 10 mV at ss -40 C 1.6 V in one seed of five, and
+it cannot slew the whole correction range within the wake, because the chain
+clips at about 0.25 V and the fast loop sees no more than that. Slew
+boosters brought the range within 17 to 33 mV but drove the fast loop into a
+limit cycle near the null, so none was kept (Design failures, "Whole
+correction range too slow to acquire"). Both rows stand open in
+``signoff/pending`` with their best figures after three or more recorded
+attempts.
 
 Behavioural model
 -----------------
@@ -302,9 +304,9 @@ there, not a prediction between fitted points.
 The table below compares transistors and model at each corner of the signoff
 run named in Performance. Both sides are read by the same deck and the same
 code. The loop corners of the gears are read 3 dB below the largest gain in
-band, while the specification's corner is read against the 10 MHz gain, so
-the transistors' loop corner in this table is 2 to 7 % below the model's.
-The model's 1 dB compression comes out up to 8 % below the transistors',
+band, while the specification's corner is read against the 10 MHz gain. In
+this table the transistors' loop corner is within 1 % of the model's.
+The model's 1 dB compression comes out up to 7 % below the transistors',
 because a tanh stage compresses more gradually than the followers. Its
 third-order products therefore follow from that fit alone and are no
 transistor figure.
@@ -440,7 +442,7 @@ corner with five mismatch seeds and a 5 mV tone, and holds the gain 2 us
 after en within 1 dB of the settled gain of the same instance. The 0.25 mV
 tone of the maximum-gain rows would leave about 10 uV at the output there,
 below the drift of the output's own offset. The table gives these runs from
-the signoff run at commit ca37217 (chain extracted). ``make wake-min`` adds
+the signoff run at commit d2e2701 (chain extracted). ``make wake-min`` adds
 the same deck on nominal devices and was not rerun for this commit.
 
 .. include:: tables/wake_min.rst
@@ -448,9 +450,9 @@ the same deck on nominal devices and was not rerun for this commit.
 In normal mode at vctrl = vdd the offset loop has no correction range, so
 the integrator no longer moves stage 1, and the vtri buffer's output gate is
 held at vss while vlim rises, so vlim does not move after the wake. Over the
-seeds the settled gain spreads from -16.4 to -37.4 dB, where it spread from
+seeds the settled gain spreads from -17.2 to -35.3 dB, where it spread from
 -15.4 to -51.3 dB before the range was cut. The gain error from 2 us after
-en on is at most 0.028 dB and the offset error at most 0.017 mV at every
+en on is at most 0.050 dB and the offset error at most 0.017 mV at every
 corner. No row holds the wake at intermediate controls. Scratch runs on the
 circuit of commit a7e5059 (chain extracted) at ss -40 C 1.6 V with vctrl at
 0.8471 and 0.85 vdd, just below and just above vlim, read at most 0.17 dB
@@ -510,17 +512,18 @@ names. The row must then fail.
      - the A quarters of every input pair wired to the other side's fold node in the layout
      - LVS of the chain (``signoff/vga_chain.toml``)
 
-In the signoff run at commit a7e5059 every fault was caught. With the
-replica triodes on vss, gmL (R || Rtri) of the worst stage reads 0.71 to 1.06
+In the signoff run at commit d2e2701 every fault was caught. With the
+replica triodes on vss, gmL (R || Rtri) of the worst stage reads 0.72 to 1.07
 against 1.3 to 1.9. With the Miller capacitors halved, the model's loop corner
-reads 61.3 to 107.3 kHz and misses the 100 kHz limit at ff -40 C and
-ff 85 C (104.0 and 107.3 kHz), while its gain still agrees with the
+reads 64.0 to 114.4 kHz and misses the 100 kHz limit at ff -40 C and
+ff 85 C (109.8 and 114.4 kHz), while its gain still agrees with the
 transistors within 0.022 dB, because the model is fitted to the faulty
 circuit. The margin is thin, and it rests on how the model's corner is read.
 In a scratch run of the model bench on the faulty circuit at those two
-corners (commit ab055fb), the transistors' own corner,
-read against the 10 MHz gain as the highpass row reads it, was 97.7 and
-96.2 kHz, under the limit. The model takes its corner 3 dB below the largest
+corners (commit ab055fb, before pair 0's well moved onto its tail), the
+transistors' own corner, read against the 10 MHz gain as the highpass row
+reads it, was 97.7 and 96.2 kHz, under the limit; it was not rerun on this
+circuit. The model takes its corner 3 dB below the largest
 gain in band, which lies above the 10 MHz gain there. With ready compared with the last gear step, the sequencer bench
 counts 28 failed checks.
 
@@ -587,7 +590,10 @@ Offset loop (``vga_dcoc``)
    after the groups drop. With the body effect, 1.8 Mohm gives about the
    normal-mode transconductance that 2.2 Mohm gave with the well on the
    sources. While gear 1 is on, a switch joins the tail node to group 1's
-   tail, which charges the pair's well capacitance within the fast window. A low-Vgs nfet_01v8_lvt second stage with 10 pF Miller
+   tail, which charges the pair's well capacitance within the fast window.
+   The tail node then sits 40 to 110 mV above its own level and returns
+   over about 5 us, which moves the output offset by about 0.5 mV at
+   most. A low-Vgs nfet_01v8_lvt second stage with 10 pF Miller
    capacitors and nulling resistors drives a degenerated PMOS transconductor,
    biased from the constant-gm core, which returns the correction current
    into the stage 1 load gates. Switches between vdd and the sources of its
@@ -621,7 +627,7 @@ kit's device generators. Every stage has an ABBA common-centroid input pair
 with dummies, loads and triodes interleaved, and the two halves mirrored about
 one axis. Triodes and followers sit in isolated p-wells inside deep n-well,
 with substrate and well ties. ``signoff run signoff/vga_chain.toml`` at commit
-a7e5059 passes DRC, LVS, extraction, the layout fault and the chain's own
+d2e2701 passes DRC, LVS, extraction, the layout fault and the chain's own
 gain row (41.1 to 42.9 dB extracted, at least 36 dB) and reports an area of
 32,540 um2.
 
@@ -633,7 +639,7 @@ plus the diffusion beside it, resistor body plus contact heads) at the
 chain's own ratio of drawn area to device footprint, with MIM capacitors
 counted once at their drawn size, and takes the sequencer from the Liberty
 area of its 52 kit cells. It reads the chain's area from the report of
-``signoff run signoff/vga_chain.toml`` at commit a7e5059. The estimate
+``signoff run signoff/vga_chain.toml`` at commit d2e2701. The estimate
 leaves out the top-level wiring between the blocks.
 
 .. include:: tables/area.rst

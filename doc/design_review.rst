@@ -780,3 +780,63 @@ that review: the 20-seed wake, the wake rows at tt and the ff corners,
 wake_offset_range, the 50-seed offset rows, stb at the five locked corners,
 ac_gain beyond ss 85 C, compression, power, start-up, power-down current and
 make crossed.
+
+A second reviewer, who had no part in the change either, reviewed commit
+1cff48f with the model bench on the faulty circuit at both ff corners,
+op_offset with 50 seeds at ff -40 C, stb at the five locked corners and at
+sf -40 C, ac_gain at both ss corners, an operating-point deck at 13 corners
+and wake runs to 6.2 us with probes (ss 85 C seeds 1 to 3, sf -40 C seeds 1
+and 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - L1
+     - While joined, s0 takes group 1's level, 42 to 110 mV above its own,
+       and after the switch opens it returns over about 5 us. Injecting
+       40 nA into s0 (55 mV) moves the output by 0.33 mV at most.
+     - minor
+     - None. The output stays within 2.04 mV of its settled offset from 2 to
+       2.6 us in the five probed runs.
+     - wake_offset_seeds and wake_offset_spread (see the results table)
+   * - L2
+     - MT0 keeps 0.118 V of drain room while joined at sf -40 C 1.6 V
+       (0.191 V in normal mode, vdsat 0.057 V).
+     - note
+     - None.
+     - the reviewer's operating points
+   * - L3
+     - In power-down the switch passes 30 nA at ff 85 C 1.98 V from the off
+       tail of group 1 into s0.
+     - note
+     - None. It is inside the power-down current rows.
+     - pd_current and pd_current_fast_hot (see the results table)
+   * - L4
+     - About 0.4 us after en at ss 85 C pair 0's sources and drains rise up
+       to 0.31 V above their well for a few tens of ns, while s1 is still
+       low.
+     - note
+     - None. To be rechecked with the well capacitance of a layout.
+     - the reviewer's probed wakes
+   * - L5
+     - The pair's gate-to-well capacitance now loads the chain outputs:
+       bandwidth 151.94 against 159.83 MHz at ss 85 C and 171.04 against
+       179.67 MHz at ss -40 C.
+     - note
+     - None. The limit is 120 MHz.
+     - bandwidth (see the results table)
+
+Checked and found sound in that review: the fault with the Miller
+capacitors halved is caught at both ff corners (model_highpass 114.38 and
+109.79 kHz against 100 kHz), mode_step and offset at ff -40 C with 50 seeds
+(3.75 and 7.45 mV, against 3.74 and 7.447 mV before), every stability row at
+the five locked corners, and the switch's charge injection (about 1 mV on
+s0). Not run in that review: the 20-seed wake, the power bench as a
+transient, the bias start-up bench, noise, the other crossed corners and the
+mixer and range wake rows.

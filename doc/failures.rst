@@ -961,5 +961,6 @@ and 93.4 kHz, found in the review of the change). The degeneration is now
 
 All runs are signoff sim of scratch configurations of the two rows and of
 the five seeds with low passives, with the new reading, the chain extracted
-and the other blocks from their schematics. Adding the switch changes the
-mismatch draw, so seeds compare only within one change.
+and the other blocks from their schematics. The signoff run at commit
+d2e2701 reads the same figures for the kept circuit's rows. Adding the
+switch changes the mismatch draw, so seeds compare only within one change.

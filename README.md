@@ -32,7 +32,7 @@ netlist. The design is described in `doc/datasheet.rst`, its review in
 
 ## Results
 
-Figures come from `signoff run signoff/storvga.toml` at commit ca37217, the
+Figures come from `signoff run signoff/storvga.toml` at commit d2e2701, the
 run that `make test` makes. Rows whose bench contains the gain chain use its
 extracted netlist, with bias, gain control, offset loop and output stage from
 their schematics; signoff's netlist column says "extracted" for those runs.
@@ -43,40 +43,41 @@ corner.
 
 | row | limit | worst | where | status | basis |
 |---|---|---|---|---|---|
-| gain_max | >= 36 dB | 41.12 dB | ss_m40C_1v60 | met | chain extracted |
+| gain_max | >= 36 dB | 41.22 dB | ss_m40C_1v60 | met | chain extracted |
 | gain_min | <= 6 dB | -16.15 dB | ss_m40C_1v60 | met | chain extracted |
-| gain_monotonic | >= -0.01 dB | -0.0009 dB | ss_m40C_1v60 | met | chain extracted |
-| bandwidth | >= 120 MHz | 159.8 MHz | ss_085C_1v60 | met | chain extracted |
-| highpass | <= 100 kHz | 50.26 kHz | ff_m40C_1v98 | met | chain extracted |
+| gain_monotonic | >= -0.01 dB | -0.0001 dB | ss_m40C_1v60 | met | chain extracted |
+| bandwidth | >= 120 MHz | 151.9 MHz | ss_085C_1v60 | met | chain extracted |
+| highpass | <= 100 kHz | 55.68 kHz | ff_085C_1v98 | met | chain extracted |
 | noise | <= 15 nV/rtHz | 12.81 nV/rtHz | ss_085C_1v60 | met | chain extracted |
-| offset | -30 to 30 mV | 6.163 mV | ss_m40C_1v60, 3sigma of 50 samples | met | chain extracted |
-| wake_gain | <= 1 dB | 0.3586 dB | ss_m40C_1v60 sample 5 | met | chain extracted |
-| wake_offset | <= 10 mV | 8.635 mV | ss_085C_1v60 sample 2 | met | chain extracted |
+| offset | -30 to 30 mV | 6.195 mV | ss_m40C_1v60, 3sigma of 50 samples | met | chain extracted |
+| wake_gain | <= 1 dB | 0.1478 dB | ff_m40C_1v98 sample 4 | met | chain extracted |
+| wake_offset | <= 10 mV | 4.258 mV | ss_085C_1v60 sample 5 | met | chain extracted |
 | bias_startup | <= 500 ns | 406.9 ns | ff_085C_1v98 | met | schematic |
 | function_typical | >= 36 dB | 42.99 dB | tt_027C_1v80 | met | chain extracted |
-| function | >= 36 dB | 40.85 dB | ss_m40C_1v60 | met | chain extracted |
-| power_active | <= 8 mW | 6.423 mW | tt_027C_1v80 | met | chain extracted |
-| pd_current | <= 1 uA | 0.0031 uA | tt_027C_1v80 | met | chain extracted |
+| function | >= 36 dB | 41.2 dB | ss_m40C_1v60 | met | chain extracted |
+| power_active | <= 8 mW | 6.422 mW | tt_027C_1v80 | met | chain extracted |
+| pd_current | <= 1 uA | 0.0033 uA | tt_027C_1v80 | met | chain extracted |
 | stage_stability | >= 45 deg | 65.53 deg | tt_027C_1v80 | met | chain extracted |
-| loop_stability | >= 45 deg | 52.91 deg | ss_m40C_1v60 | met | chain extracted |
-| cmfb_stability | >= 45 deg | 46.93 deg | ss_m40C_1v60 | met | chain extracted |
+| loop_stability | >= 45 deg | 54.49 deg | ss_m40C_1v60 | met | chain extracted |
+| cmfb_stability | >= 45 deg | 46.95 deg | ss_m40C_1v60 | met | chain extracted |
 | model_gain | <= 1 dB | 0.0214 dB | ss_085C_1v60 | met | model, fitted to chain extracted |
 | logic_bench | <= 0 | 0 | tt_027C_1v80 | met | model with kit cells |
 | logic_reset | <= 0 | 0 | tt_027C_1v80 | met | RTL, Icarus |
 | logic_route | <= 0 | 0 | tt_027C_1v80 | met | routed layout |
 | logic_setup | >= 0 ns | 9.362 ns | tt_027C_1v80 | met | routed layout |
 | logic_hold | >= 0 ns | 0.0949 ns | tt_027C_1v80 | met | routed layout |
-| p1db | >= 0.4 Vppd | 0.2535 Vppd | ss_m40C_1v60 vdd=1.6 | missed, stretch | chain extracted |
-| pd_current_fast_hot | <= 5 uA | 0.2635 uA | ff_085C_1v98 | met, stretch | chain extracted |
+| p1db | >= 0.4 Vppd | 0.2519 Vppd | ss_m40C_1v60 vdd=1.6 | missed, stretch | chain extracted |
+| pd_current_fast_hot | <= 5 uA | 0.2939 uA | ff_085C_1v98 | met, stretch | chain extracted |
 | gain_window | 1.3 to 1.9 | 1.498 | ff_085C_1v98 | met | chain extracted |
 | ctrl_stability | >= 45 deg | 54.16 deg | ff_m40C_1v98 | met | chain extracted |
-| offset_corners | -30 to 30 mV | 7.447 mV | ff_m40C_1v98, 3sigma of 50 samples | met | chain extracted |
-| mode_step | -5 to 5 mV | 3.74 mV | ff_m40C_1v98, 3sigma of 50 samples | met | chain extracted |
-| wake_offset_seeds | <= 10 mV | 8.635 mV | ss_085C_1v60 sample 2 | met | chain extracted |
-| wake_offset_mixer | <= 10 mV | 14.72 mV | ss_m40C_1v60 ftone=2.0173meg srcos=2m sample 5 | missed | chain extracted |
-| wake_offset_range | <= 10 mV | 304.6 mV | ff_085C_1v98 ftone=2.0173meg srcos=-28m | missed | chain extracted |
-| wake_gain_min | <= 1 dB | 0.028 dB | tt_027C_1v80 control=1 tone=5m sample 1 | met | chain extracted |
-| model_highpass | <= 100 kHz | 53.56 kHz | ff_085C_1v98 | met | model, fitted to chain extracted |
+| offset_corners | -30 to 30 mV | 7.453 mV | ff_m40C_1v98, 3sigma of 50 samples | met | chain extracted |
+| mode_step | -5 to 5 mV | 3.749 mV | ff_m40C_1v98, 3sigma of 50 samples | met | chain extracted |
+| wake_offset_seeds | <= 10 mV | 4.258 mV | ss_085C_1v60 sample 5 | met | chain extracted |
+| wake_offset_spread | -10 to 10 mV | 6.569 mV | ss_085C_1v60, 3sigma of 20 samples | met | chain extracted |
+| wake_offset_mixer | <= 10 mV | 13.24 mV | ss_m40C_1v60 ftone=2.0173meg srcos=2m sample 5 | missed | chain extracted |
+| wake_offset_range | <= 10 mV | 309.9 mV | ff_085C_1v98 ftone=2.0173meg srcos=-28m | missed | chain extracted |
+| wake_gain_min | <= 1 dB | 0.0495 dB | ss_m40C_1v60 control=1 tone=5m sample 1 | met | chain extracted |
+| model_highpass | <= 100 kHz | 55.23 kHz | ff_085C_1v98 | met | model, fitted to chain extracted |
 
 The model's figures are compared with transistors in the datasheet. The
 stage margin is derived from the closed-loop peaking of each stage through

@@ -419,7 +419,7 @@ the integrator's nulling zero moves into the right half-plane there. At
 ff 85 C 1.6 V the integrator's DC gain is 55.0 dB (54.7 dB with high
 passives) against its 60 dB budget. The target was not rerun after pair 0's
 well was moved onto its tail. Scratch stb runs of three of these corners on
-the circuit of commit 1cff48f read 33.45 and 44.02 deg at sf -40 C 1.6 V,
+the circuit of commit 1cff48f (chain extracted) read 33.45 and 44.02 deg at sf -40 C 1.6 V,
 which stand in ``signoff/pending``, and a DC gain of 63.2 and 62.73 dB at
 ff 85 C 1.6 V, which meets the budget. The target does not run fs 85 C 1.98 V, a crossing
 that the ranges also allow; there the fast-mode offset loop is close to
@@ -428,8 +428,8 @@ wake misses both wake limits. The
 residual offset reads 0 mV because these runs carry no mismatch. The wake
 deck is not part of this target. A scratch run of it at ss 85 C 1.6 V with
 low passives and samples 1 to 5, with the reading from 2 to 2.6 us, read up
-to 15.58 mV against the 10 mV wake limit on the circuit of commit 1cff48f
-(20.51 mV before the change of pair 0), which also stands in
+to 15.58 mV against the 10 mV wake limit on the circuit of commit 1cff48f,
+chain extracted (20.51 mV before the change of pair 0), which also stands in
 ``signoff/pending``.
 
 .. include:: tables/crossed.rst
@@ -592,8 +592,9 @@ Offset loop (``vga_dcoc``)
    sources. While gear 1 is on, a switch joins the tail node to group 1's
    tail, which charges the pair's well capacitance within the fast window.
    The tail node then sits 40 to 110 mV above its own level and returns
-   over about 5 us, which moves the output offset by about 0.5 mV at
-   most. A low-Vgs nfet_01v8_lvt second stage with 10 pF Miller
+   over about 5 us, which moves the output offset by about 0.5 mV at most
+   (second review of pair 0's well: operating points at 13 corners on
+   nominal devices and wakes of five seeds to 6.2 us, chain extracted). A low-Vgs nfet_01v8_lvt second stage with 10 pF Miller
    capacitors and nulling resistors drives a degenerated PMOS transconductor,
    biased from the constant-gm core, which returns the correction current
    into the stage 1 load gates. Switches between vdd and the sources of its

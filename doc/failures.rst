@@ -909,7 +909,8 @@ runs that way. The cause is given in the next entry.
 Pair 0 returned the fast loop's approach after the gears dropped
 ----------------------------------------------------------------
 
-Nodes saved in a scratch wake run of seed 2 at ss 85 C 1.6 V showed the
+Nodes saved in a scratch wake run of seed 2 at ss 85 C 1.6 V (plain ngspice
+on a copy of the signoff run folder, chain extracted) showed the
 integrator's differential output moving by 0.8 mV in the 0.7 us after the
 last gear drop, which the chain turns into about 7 mV at the output. Of the
 charge, about 10 fC, pair 0 gave nearly all, while the loads, the copy
@@ -924,16 +925,19 @@ left. Its sign and size follow the offset that the fast loop removed, so
 the error spreads with mismatch.
 
 Fix: the pair's well sits on the shared tail s0, so the gate-to-well charge
-is common mode. The same scratch run with the well on s0 read 0.46 fC from
-the pair in the 100 ns before 1 us after en, against 6.7 fC. Two further
+is common mode. A scratch run of seed 5 made the same way with the well on
+s0 read 0.46 fC from the pair in the 100 ns before 1 us after en and under
+0.15 fC in each 100 ns after the drops, where seed 2 on the circuit before
+read 6.7 fC and 3.2 fC. Two further
 changes were needed, and the table gives each step. With the well on s0,
 about 1.6 pF had to be charged by the pair's own 0.2 uA tail, and at
-ss 85 C with low passives s0 was still 0.13 V short of its settled level
-2.6 us after en. The pair then carried less than its tail and the output
+ss 85 C with low passives s0 had risen only to 0.77 V 2.6 us after en and
+was still rising (seed 4). The review of the change read 0.69 V at 2.6 us
+against 1.03 V settled at ss 85 C (seed 1). The pair then carried less than its tail and the output
 drifted away from its settled offset. A switch now joins s0 to group 1's
 tail, 29 times larger, while gear 1 is on. The body effect also lowered the
 pair's normal-mode transconductance, so the loop corner fell by a tenth
-(30.84 against 34.23 kHz at ss 85 C), and the model's loop corner with the
+(ac_gain, 30.84 against 34.23 kHz at ss 85 C), and the model's loop corner with the
 Miller capacitors halved no longer missed its limit at the ff corners (97.2
 and 93.4 kHz, found in the review of the change). The degeneration is now
 1.8 Mohm, and an estimated 250 fF of well junction sits on s0.

@@ -7,6 +7,8 @@ set stage_triode_w {16 17 20.5 20.5}
 set stage_triode_l {0.5 0.55 0.6 0.6}
 set triode_fingers 4
 set stage_nsink {12 10 10 10}
+# follower and follower source copies of each stage (mf in the schematic)
+set stage_follower_m {1 1 4 4}
 set rlen 11.5
 
 # STAGES=1 draws stage 1 alone for a quick DRC
@@ -315,7 +317,8 @@ proc pocket {name s vdd vdd_y} {
 # s is 1 for the top half and -1 for its mirror; returns the right edge
 proc half {i k nsink x0 s side} {
     global pmos pmos_lvt nmos nmos_lvt track y_nfet y_pfet y_sink y_vtri \
-        y_vbp y_vcp y_vbr y_vdd stage_triode_w stage_triode_l triode_fingers rlen dev
+        y_vbp y_vcp y_vbr y_vdd stage_triode_w stage_triode_l triode_fingers rlen dev \
+        stage_follower_m
     set n [expr {$s * $y_nfet}]
     set p [expr {$s * $y_pfet}]
     foreach key {d g vss} {set tn($key) [expr {$n + $s * $track(nfet,$key)}]}
@@ -329,9 +332,10 @@ proc half {i k nsink x0 s side} {
 
     # pmos row, each gap wide enough for two wells
     set x [expr {$x0 + 5.0}]
+    set mf [lindex $stage_follower_m [expr {$i - 1}]]
     foreach {role model w l nf} [list \
             fold $pmos 10 1 8 casc $pmos_lvt 10 0.5 4 lsrc $pmos 10 1 4 \
-            foll $pmos_lvt 8 0.35 2 fsrc $pmos 10 1 2] {
+            foll $pmos_lvt 8 0.35 [expr {2 * $mf}] fsrc $pmos 10 1 [expr {2 * $mf}]] {
         set x [expr {[mos x${i}_$role$side $model [expr {$w * $k}] $l $nf $x $p $s] + 2.0}]
     }
     set right $x

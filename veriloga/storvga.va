@@ -12,23 +12,23 @@ module storvga_model(inp, inn, outp, outn, vctrl, iref, bias_en, fast1, fast2, f
 
   // gain against control: four equal stages, gm1 (R || Rtri - 1/gmL)
   parameter real gain_max_db = 43 from (0:80);
-  parameter real load_ratio = 0.11 from (0:1);
-  parameter real triode_k = 122 from (0:inf);
+  parameter real load_ratio = 0.12 from (0:1);
+  parameter real triode_k = 116 from (0:inf);
   parameter real triode_vt = 1.18 from (0:3);
-  parameter real triode_alpha = 2.01 from [1:4];
-  parameter real triode_knee = 0.075 from (0:0.5);
+  parameter real triode_alpha = 2.00 from [1:4];
+  parameter real triode_knee = 0.074 from (0:0.5);
   parameter real vlim = 1.33 from (0:3);
-  parameter real vlim_knee = 0.0049 from (0:0.5);
+  parameter real vlim_knee = 0.0054 from (0:0.5);
 
   // chain poles: a doublet and two equal second-order sections
-  parameter real pole_hz = 315e6 from (0:inf);
-  parameter real pole_q = 0.61 from (0:10);
-  parameter real shelf_pole_hz = 53e6 from (0:inf);
-  parameter real shelf_zero_hz = 57e6 from (0:inf);
+  parameter real pole_hz = 367e6 from (0:inf);
+  parameter real pole_q = 0.60 from (0:10);
+  parameter real shelf_pole_hz = 50e6 from (0:inf);
+  parameter real shelf_zero_hz = 53e6 from (0:inf);
 
   // offset loop: high-pass corner at maximum gain, and what each fast group adds to it
   parameter real loop_hz = 47e3 from (0:inf);
-  parameter real gear1 = 34.6 from [0:inf);
+  parameter real gear1 = 34.5 from [0:inf);
   parameter real gear2 = 13.0 from [0:inf);
   parameter real gear3 = 5.07 from [0:inf);
   parameter real gear4 = 2.97 from [0:inf);
@@ -38,9 +38,9 @@ module storvga_model(inp, inn, outp, outn, vctrl, iref, bias_en, fast1, fast2, f
   parameter real out_swing = 0.27 from (0:3);
 
   // supply and power-down ramp
-  parameter real i_active = 3.58e-3 from (0:inf);
+  parameter real i_active = 3.86e-3 from (0:inf);
   parameter real i_down = 1.9e-9 from [0:inf);
-  parameter real ramp_s = 276e-9 from (0:inf);
+  parameter real ramp_s = 273e-9 from (0:inf);
   parameter real iref_r = 39e3 from (0:inf);
 
   real vsup, on, muted, groups, vtri, overdrive, x, stage, stage_max, a_stage, vin, drive, vlin, vout;

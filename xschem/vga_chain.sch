@@ -113,7 +113,7 @@ C {lab_pin.sym} 1280 -30 2 0 {name=lM4_S sig_type=std_logic lab=vdd}
 N 1280 0 1320 0 {lab=vdd}
 C {lab_pin.sym} 1320 0 2 0 {name=lM4_B sig_type=std_logic lab=vdd}
 T {mute inverter} 1340 40 0 0 0.2 0.2 {}
-C {vga_stage.sym} 1780 0 0 0 {name=X1 k=1 rlen=11.5 wtri=16 ltri=0.5 nsink=12}
+C {vga_stage.sym} 1780 0 0 0 {name=X1 k=1 rlen=11.5 wtri=16 ltri=0.5 nsink=12 mf=1}
 C {lab_pin.sym} 1680 -40 0 0 {name=lX1_inp sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1680 -20 0 0 {name=lX1_inn sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1880 -40 2 0 {name=lX1_outp sig_type=std_logic lab=s1p}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 1740 100 0 0 {name=lX1_vbr sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 1780 -100 0 0 {name=lX1_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 100 0 0 {name=lX1_vss sig_type=std_logic lab=vss}
 T {stage 1, full size, sink also takes the 20 uA of each correction pin} 1700 110 0 0 0.2 0.2 {}
-C {vga_stage.sym} 2620 0 0 0 {name=X2 k=0.7 rlen=11.5 wtri=17 ltri=0.55 nsink=10}
+C {vga_stage.sym} 2620 0 0 0 {name=X2 k=0.7 rlen=11.5 wtri=17 ltri=0.55 nsink=10 mf=1}
 C {lab_pin.sym} 2520 -40 0 0 {name=lX2_inp sig_type=std_logic lab=s1p}
 C {lab_pin.sym} 2520 -20 0 0 {name=lX2_inn sig_type=std_logic lab=s1n}
 C {lab_pin.sym} 2720 -40 2 0 {name=lX2_outp sig_type=std_logic lab=s2p}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 2580 100 0 0 {name=lX2_vbr sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 2620 -100 0 0 {name=lX2_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 100 0 0 {name=lX2_vss sig_type=std_logic lab=vss}
 T {stage 2, 0.7 of stage 1} 2540 110 0 0 0.2 0.2 {}
-C {vga_stage.sym} 3460 0 0 0 {name=X3 k=0.5 rlen=11.5 wtri=20.5 ltri=0.6 nsink=10}
+C {vga_stage.sym} 3460 0 0 0 {name=X3 k=0.5 rlen=11.5 wtri=20.5 ltri=0.6 nsink=10 mf=4}
 C {lab_pin.sym} 3360 -40 0 0 {name=lX3_inp sig_type=std_logic lab=s2p}
 C {lab_pin.sym} 3360 -20 0 0 {name=lX3_inn sig_type=std_logic lab=s2n}
 C {lab_pin.sym} 3560 -40 2 0 {name=lX3_outp sig_type=std_logic lab=s3p}
@@ -157,8 +157,8 @@ C {lab_pin.sym} 3400 100 0 0 {name=lX3_vcp sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 3420 100 0 0 {name=lX3_vbr sig_type=std_logic lab=vbp_ref}
 C {lab_pin.sym} 3460 -100 0 0 {name=lX3_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3460 100 0 0 {name=lX3_vss sig_type=std_logic lab=vss}
-T {stage 3, 0.5 of stage 1} 3380 110 0 0 0.2 0.2 {}
-C {vga_stage.sym} 4300 0 0 0 {name=X4 k=0.5 rlen=11.5 wtri=20.5 ltri=0.6 nsink=10}
+T {stage 3, 0.5 of stage 1, four follower copies (mf=4): at minimum gain the followers of stages 3 and 4 set most of the output offset} 3380 110 0 0 0.2 0.2 {}
+C {vga_stage.sym} 4300 0 0 0 {name=X4 k=0.5 rlen=11.5 wtri=20.5 ltri=0.6 nsink=10 mf=4}
 C {lab_pin.sym} 4200 -40 0 0 {name=lX4_inp sig_type=std_logic lab=s3p}
 C {lab_pin.sym} 4200 -20 0 0 {name=lX4_inn sig_type=std_logic lab=s3n}
 C {lab_pin.sym} 4400 -40 2 0 {name=lX4_outp sig_type=std_logic lab=chp}

@@ -386,14 +386,14 @@ N 1700 320 1740 320 {lab=gp}
 C {lab_pin.sym} 1740 320 2 0 {name=lM15_B sig_type=std_logic lab=gp}
 T {triode, as M14} 1760 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 320 0 0 {name=M16
-W="'16*k'"
+W="'16*k*mf'"
 L=0.35
-nf=2
+nf="'2*mf'"
 mult=1
-ad="'0.5*(16*k)*0.29'"
-as="'1*(16*k)*0.29'"
-pd="'2*((16*k)/2+0.29)'"
-ps="'4*((16*k)/2+0.29)'"
+ad="'0.5*(16*k*mf)*0.29'"
+as="'(mf+1)/(2*mf)*(16*k*mf)*0.29'"
+pd="'2*mf*(8*k+0.29)'"
+ps="'2*(mf+1)*(8*k+0.29)'"
 nrd=0
 nrs=0
 sa=0
@@ -407,16 +407,16 @@ C {lab_pin.sym} 2080 320 0 0 {name=lM16_G sig_type=std_logic lab=dn}
 C {lab_pin.sym} 2120 290 2 0 {name=lM16_S sig_type=std_logic lab=outn}
 N 2120 320 2160 320 {lab=outn}
 C {lab_pin.sym} 2160 320 2 0 {name=lM16_B sig_type=std_logic lab=outn}
-T {level shifter, well on its source, lifts about 0.45 V} 2180 360 0 0 0.2 0.2 {}
+T {level shifter, well on its source, lifts about 0.45 V; mf copies of a 16 um unit at k=1, because at minimum gain its Vt mismatch reaches the output almost undivided} 2180 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=M17
-W="'16*k'"
+W="'16*k*mf'"
 L=0.35
-nf=2
+nf="'2*mf'"
 mult=1
-ad="'0.5*(16*k)*0.29'"
-as="'1*(16*k)*0.29'"
-pd="'2*((16*k)/2+0.29)'"
-ps="'4*((16*k)/2+0.29)'"
+ad="'0.5*(16*k*mf)*0.29'"
+as="'(mf+1)/(2*mf)*(16*k*mf)*0.29'"
+pd="'2*mf*(8*k+0.29)'"
+ps="'2*(mf+1)*(8*k+0.29)'"
 nrd=0
 nrs=0
 sa=0
@@ -432,14 +432,14 @@ N 20 480 60 480 {lab=outp}
 C {lab_pin.sym} 60 480 2 0 {name=lM17_B sig_type=std_logic lab=outp}
 T {level shifter, as M16} 80 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 480 0 0 {name=M18
-W="'20*k'"
+W="'20*k*mf'"
 L=1
-nf=2
+nf="'2*mf'"
 mult=1
-ad="'0.5*(20*k)*0.29'"
-as="'1*(20*k)*0.29'"
-pd="'2*((20*k)/2+0.29)'"
-ps="'4*((20*k)/2+0.29)'"
+ad="'0.5*(20*k*mf)*0.29'"
+as="'(mf+1)/(2*mf)*(20*k*mf)*0.29'"
+pd="'2*mf*(10*k+0.29)'"
+ps="'2*(mf+1)*(10*k+0.29)'"
 nrd=0
 nrs=0
 sa=0
@@ -453,16 +453,16 @@ C {lab_pin.sym} 400 480 0 0 {name=lM18_G sig_type=std_logic lab=vbr}
 C {lab_pin.sym} 440 450 2 0 {name=lM18_S sig_type=std_logic lab=vdd}
 N 440 480 480 480 {lab=vdd}
 C {lab_pin.sym} 480 480 2 0 {name=lM18_B sig_type=std_logic lab=vdd}
-T {shifter source, 5 reference units} 500 520 0 0 0.2 0.2 {}
+T {shifter source, 5 reference units per copy, so that every follower copy runs at one current density and lifts the same} 500 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 480 0 0 {name=M19
-W="'20*k'"
+W="'20*k*mf'"
 L=1
-nf=2
+nf="'2*mf'"
 mult=1
-ad="'0.5*(20*k)*0.29'"
-as="'1*(20*k)*0.29'"
-pd="'2*((20*k)/2+0.29)'"
-ps="'4*((20*k)/2+0.29)'"
+ad="'0.5*(20*k*mf)*0.29'"
+as="'(mf+1)/(2*mf)*(20*k*mf)*0.29'"
+pd="'2*mf*(10*k+0.29)'"
+ps="'2*(mf+1)*(10*k+0.29)'"
 nrd=0
 nrs=0
 sa=0

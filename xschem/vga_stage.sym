@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname k=@k rlen=@rlen wtri=@wtri ltri=@ltri nsink=@nsink"
-template="name=x1 k=1 rlen=11.5 wtri=3 ltri=0.5 nsink=10"
+format="@name @pinlist @symname k=@k rlen=@rlen wtri=@wtri ltri=@ltri nsink=@nsink mf=@mf"
+template="name=x1 k=1 rlen=11.5 wtri=3 ltri=0.5 nsink=10 mf=1"
 }
 V {}
 S {}

@@ -164,6 +164,9 @@ schematics with junction areas and estimated wire loads. The rows
 model_gain and model_highpass are model figures, compared with those
 transistor runs. The logic rows come from the sequencer's own benches. Gains
 are differential, from the 500 ohm source to the 0.5 pF loads, at 10 MHz.
+Offsets are differential at the outputs, from the operating point with the
+loop closed in normal mode, at vctrl = 0 except in offset_control, which
+steps vctrl from 1.2 V to vdd.
 A cell holds the worst value at that corner against the row's limit, which
 for a row with a statistic is abs(mean) + 3 sigma over its seeds. An empty
 cell is a corner that the row does not name, and "(misses)" marks a value
@@ -171,7 +174,8 @@ outside the limit. The records of the make targets further below (model
 over temperature, two-tone, long Monte Carlo, crossed corners, delayed tone
 and fast mode tied low) were made on the circuit before the correction range
 was cut at minimum gain (commit 050e385), and so before pair 0's well moved
-onto its tail, and were not rerun since.
+onto its tail and before the cut moved above vlim and stages 3 and 4 got
+four follower copies, and were not rerun since.
 
 .. include:: tables/results.rst
 
@@ -213,7 +217,12 @@ specification's: the residual offset and the mode step at every corner with
 loops (gain_window, ctrl_stability), two harder wake cases
 (wake_offset_mixer, wake_offset_range), and the wake gain at minimum gain
 (wake_gain_min), because the specification's wake row names no gain setting.
-Their figures are in the results table above. The wake deck reads the offset
+The specification's offset row names no control setting either, and
+op_offset reads it at vctrl = 0, so offset_control runs the same bench at
+ss -40 C 1.6 V with 50 seeds at every control from 1.2 V to vdd in 25 mV
+steps, where the gain falls from about 40 dB to its minimum, and holds
+abs(mean) + 3 sigma within 30 mV at each step. Their figures are in the
+results table above. The wake deck reads the offset
 as the mean over one tone period and the gain by a one-bin DFT over one
 period, in windows that end every 10 ns from 2 us to 2.6 us after en, and
 the wake rows take the worst error against the settled values of the same
@@ -388,7 +397,7 @@ Performance.
 Long Monte Carlo
 ----------------
 
-``make monte-carlo`` runs op_offset with 1000 fixed seeds at every corner,
+``make monte-carlo`` runs op_offset with 1000 fixed seeds at every corner at vctrl = 0,
 and the wake deck with 50 seeds at ss 85 C 1.6 V, the corner of its worst
 offset error in the signoff run, and records spread and yield against the
 limits. The table comes from the target's two ``signoff sim`` commands at
@@ -419,9 +428,10 @@ the integrator's nulling zero moves into the right half-plane there. At
 ff 85 C 1.6 V the integrator's DC gain is 55.0 dB (54.7 dB with high
 passives) against its 60 dB budget. The target was not rerun after pair 0's
 well was moved onto its tail. Scratch stb runs of three of these corners on
-the circuit of commit 1cff48f (chain extracted) read 33.45 and 44.02 deg at sf -40 C 1.6 V,
-which stand in ``signoff/pending``, and a DC gain of 63.2 and 62.73 dB at
-ff 85 C 1.6 V, which meets the budget. The target does not run fs 85 C 1.98 V, a crossing
+the circuit of commit 75a913f (chain extracted) read 33.63 and 44.02 deg at sf -40 C 1.6 V,
+which stand in ``signoff/pending``, and a DC gain of 63.23 and 62.73 dB at
+ff 85 C 1.6 V, which meets the budget (33.45 and 44.02 deg, 63.2 and 62.73 dB
+on the circuit of commit 1cff48f). The target does not run fs 85 C 1.98 V, a crossing
 that the ranges also allow; there the fast-mode offset loop is close to
 oscillation, the normal-mode loop corner falls to a few kilohertz, and the
 wake misses both wake limits. The
@@ -546,10 +556,14 @@ Gain stage (``vga_stage``)
    drain at the same DC level, so the element carries no DC current at any
    vctrl. A pfet_01v8_lvt follower with its well on its source lifts the
    output to the next input. Every device width and current scales with k.
+   Stages 3 and 4 have four copies of the follower and of its source (mf =
+   4), at the same current density, because at minimum gain the followers'
+   threshold mismatch reaches the output almost undivided; at one copy
+   those of stages 3 and 4 gave most of the offset at vctrl = vdd.
 
 Gain chain (``vga_chain``)
    A transmission-gate mute across the stage 1 gates and four stages at
-   k = 1, 0.7, 0.5 and 0.5, with triodes of 16, 17, 20.5 and 20.5 um per unit
+   k = 1, 0.7, 0.5 and 0.5, with 1, 1, 4 and 4 follower copies and triodes of 16, 17, 20.5 and 20.5 um per unit
    k at L = 0.5, 0.55, 0.6 and 0.6 um. The correction current of the offset
    loop enters the stage 1 load gates, and one net (vtri) drives every
    triode gate.
@@ -598,10 +612,24 @@ Offset loop (``vga_dcoc``)
    capacitors and nulling resistors drives a degenerated PMOS transconductor,
    biased from the constant-gm core, which returns the correction current
    into the stage 1 load gates. Switches between vdd and the sources of its
-   tails cut the tail current once gear 1 has dropped and vctrl passes vlim,
-   steered by a pair that compares the two. There the chain moves the
-   output by under 2 mV over the whole correction range, so the loop could
-   only wind up and unbalance stage 1. The second stage's common mode is
+   tails cut the tail current once gear 1 has dropped and vctrl is 60 to
+   135 mV above vlim, steered by a pair that compares the two, its vctrl
+   device a quarter of its vlim device (the switch gates within 0.45 V of
+   vdd; scratch DC sweeps in 25 mV steps on nominal devices at the five
+   corners, commit 75a913f). vtri comes within 2 mV of vlim once vctrl is
+   35 to 40 mV above it at tt and the ss corners, so the cut comes only
+   where the chain is at its minimum gain. There the chain moves the output by under 2 mV over the
+   whole correction range, so the loop could only wind up and unbalance
+   stage 1, and the output offset is that of the chain and the output stage
+   uncorrected, which the follower copies of stages 3 and 4 keep within
+   the offset limit (offset_control in the results table). Between the
+   point where the loop loses its reach, near vlim, and the cut, the
+   integrator sits at its limit in a mismatched instance, and the full
+   correction current lowers the gain below its minimum, by up to 17.3 dB
+   against the same instance's gain at vdd (scratch AC runs at 10 MHz at
+   ss -40 C 1.6 V on the circuit of commit 75a913f, samples 1 to 10, vctrl
+   in 25 mV steps, chain extracted); at the cut the gain steps back up to its minimum. No row
+   holds the gain with mismatch there. The second stage's common mode is
    sensed at the midpoint of the transconductor's degeneration. While mute is high the
    integrator outputs and first-stage drains are shorted. A MIM capacitor of
    0.2 to 0.32 pF from each gear net to the load gates moves them by that

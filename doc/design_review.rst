@@ -703,6 +703,12 @@ Later findings
      - moderate
      - Double injection; the replica's second-stage sink three times wider.
      - ctrl_stability (see the results table)
+   * - H3
+     - Correction cut 80 mV below vlim with 27 dB of gain left: 204.0 mV
+       of offset at 1.3 V, ss -40 C.
+     - serious
+     - Cut 60 to 135 mV above vlim; four follower copies in stages 3 and 4.
+     - offset_control (see the results table)
 
 Review of pair 0's well
 -----------------------

@@ -968,3 +968,85 @@ the five seeds with low passives, with the new reading, the chain extracted
 and the other blocks from their schematics. The signoff run at commit
 d2e2701 reads the same figures for the kept circuit's rows. Adding the
 switch changes the mismatch draw, so seeds compare only within one change.
+
+Correction cut below vlim
+-------------------------
+
+At ss -40 C 1.6 V with 50 seeds, the residual output offset read 134.5 mV at
+vctrl = 1.275 V and 204.0 mV at 1.3 V, as abs(mean) + 3 sigma, against the
+30 mV of the offset row, and 33.5 mV at vdd (scratch signoff run of
+offset_control at those three steps on the circuit of commit 9c48797, chain
+extracted). Every offset row read the operating point at vctrl = 0 only.
+
+The steering pair's vctrl device was four times as wide as its vlim device,
+so it took half the tail, and the switches cut the transconductor's tails,
+65 to 115 mV below vlim at tt and the ss corners (DC sweeps on nominal
+devices in 25 mV steps), where the chain still had about 27 dB of gain at
+ss -40 C. vtri follows vctrl about 25 mV below it and comes within 2 mV of
+vlim only once vctrl is 35 to 40 mV above it (tt and the ss corners). At vdd, where the correction has no range,
+the offset is that of the chain and the output stage. A regression of each
+stage's own output offset on the threshold differences of its device pairs
+(50 seeds at that corner, every block from its schematic) gave the
+pfet_01v8_lvt followers of stages 3 and 4 (8 um by 0.35 um, 10.1 and 8.8 mV
+of threshold difference) 8.1 and 7.0 mV of the stages' 8.0 and 8.9 mV, and
+the output stage 3.4 mV.
+
+Fix: the vctrl device is a quarter of the vlim device, so the switch gates
+rise to within 0.45 V of vdd only 60 to 135 mV above vlim at the five
+corners, once vtri has reached vlim.
+Stages 3 and 4 have four copies of the follower and of its source, at the
+same current density, so the follower lifts as before at every corner and
+its threshold mismatch is halved, for about 0.28 mA more supply current.
+A single larger follower at the old current lifts by a different amount
+at each corner, and the offset loop is sensitive to that: its input pair
+sits at the output common mode, and the fast loop crosses over at
+sf -40 C where its phase falls steeply. The table gives each step; the
+offset figure is the worst step of offset_control, the margins are stb at
+sf -40 C 1.6 V (offset loop and integrator common mode; 33.45 and 44.02 deg
+on the circuit before, a listed crossed case) and the DC gain is the
+integrator's at ff 85 C 1.6 V (63.2 dB before, 60 dB budget).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Figures
+   * - vctrl device 2 um
+     - switches open 9 to 40 mV above vlim at tt and the ss corners, before
+       or as vtri reaches vlim; not kept
+   * - vctrl device 1 um, every follower 32 um by 0.7 um at k = 1
+     - offset_control 18.25 mV; the follower lifts 130 mV more at
+       ss -40 C, its source keeps 0.19 V against 0.20 V of vdsat, gain_max
+       there falls 2 dB, and stb at ss -40 C reads 43.74 deg of integrator
+       common-mode margin, under the 45 deg of cmfb_stability; not kept
+   * - every follower 48 um by 0.5 um
+     - offset_control 24.12 mV; stb at sf -40 C 8.84 deg of offset-loop
+       margin (5.88 deg from schematics); not kept
+   * - every follower 64 um by 0.35 um (schematics only)
+     - lift 100 to 135 mV lower; at ff 85 C the input-pair tails of
+       stages 2 to 4 keep 0.20 V against 0.25 V of vdsat; not kept
+   * - every follower 56 um by 0.45 um or 0.43 um, with the
+       transconductor's degeneration 8.55 or 8.75 kohm a side instead of 8
+       to hold the fast loop's crossover
+     - offset_control 25.04 or 22.78 mV; stb at sf -40 C 32.04 and 43.75
+       deg, or 37.58 and 44.21 deg; DC gain 60.3 or 58.3 dB; each worsens
+       a crossed case; not kept
+   * - four follower copies in stages 3 and 4 at one current density (kept)
+     - offset_control 23.49 mV; stb at sf -40 C 33.63 and 44.02 deg; DC
+       gain 63.23 dB
+
+All runs are signoff sim or scratch signoff run configurations with the
+chain extracted from the layout that ``layout/vga_chain.tcl`` draws for
+each size and the other blocks from their schematics, unless marked
+schematics. Changing a follower's finger count changes the mismatch draw,
+so seeds compare only within one change.
+
+Not mended: between the point where the loop loses its reach, near vlim,
+and the cut, the integrator sits at its limit in a mismatched instance and
+the whole correction current lowers the gain below its minimum (scratch AC
+at 10 MHz at ss -40 C 1.6 V on the circuit of commit 75a913f over samples
+1 to 10, chain extracted: the
+gain at 1.4 or 1.425 V lay 2.2 to 17.3 dB below the same instance's gain
+at vdd). At the cut the gain
+steps back up to its minimum. No row holds the gain with mismatch near the
+top of the range.

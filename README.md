@@ -80,6 +80,9 @@ corner.
 | model_highpass | <= 100 kHz | 55.23 kHz | ff_085C_1v98 | met | model, fitted to chain extracted |
 
 The model's figures are compared with transistors in the datasheet. The
+specification's offset row and offset_corners and mode_step read the
+operating point at vctrl = 0; offset_control holds the same limit at
+ss -40 C 1.6 V at every control from 1.2 V to vdd in 25 mV steps. The
 stage margin is derived from the closed-loop peaking of each stage through
 the two-pole relation; a response with no peaking reads 65.5 deg, so that
 figure is a lower bound. The power bench runs the synthesised sequencer as

@@ -157,7 +157,7 @@ Performance
 -----------
 
 Every figure in this section comes from ``signoff run signoff/storvga.toml``
-at commit d2e2701, the run that ``make test`` makes. The chain is simulated
+at commit b119e5f, the run that ``make test`` makes. The chain is simulated
 from its extracted netlist (capacitance only) in every bench that contains
 it, and bias, gain control, offset loop and output stage from their
 schematics with junction areas and estimated wire loads. The rows
@@ -180,7 +180,7 @@ four follower copies, and were not rerun since.
 .. include:: tables/results.rst
 
 Active power at tt, maximum gain, vdd pin and the 20 uA reference, is
-6.42 mW. The power-down current with the clock running is 0.0033 uA at tt
+6.92 mW. The power-down current with the clock running is 0.0033 uA at tt
 and 0.29 uA at ff 85 C (stretch), with the synthesised sequencer in kit cells
 at transistor level, so the figure includes its flops. The reference must
 be switched off outside the macro while en is low; the iref pin sinks it
@@ -231,9 +231,15 @@ corner of its worst error, with 20 seeds, and wake_offset_spread reads the
 signed errors of the same 20 runs as mean and 3 sigma, as the offset rows
 do. With the load-gate kick, the later gear drops and pair 0's well on its
 tail, the loop meets the specification's wake offset at every corner. With 2
-mV at the source it misses 10 mV at ss -40 C 1.6 V in one seed of five, and
+mV at the source it misses 10 mV at ss -40 C 1.6 V in two seeds of five, and
 it cannot slew the whole correction range within the wake, because the chain
-clips at about 0.25 V and the fast loop sees no more than that. Slew
+clips at about 0.25 V and the fast loop sees no more than that. An instance
+whose chain needs a large share of the range therefore misses by far more,
+and no row runs such a seed: with 2 mV at the source at ss -40 C 1.6 V,
+seed 12 of the circuit of commit 75a913f, whose chain needs a third of the
+range (the largest need of 50 seeds in op_offset), reads 145.5 mV, and seed
+38 of the circuit of commit 46ee32e, which needs a quarter, 111.5 mV
+(scratch wake runs, chain extracted). Slew
 boosters brought the range within 17 to 33 mV but drove the fast loop into a
 limit cycle near the null, so none was kept (Design failures, "Whole
 correction range too slow to acquire"). Both rows stand open in
@@ -436,10 +442,14 @@ that the ranges also allow; there the fast-mode offset loop is close to
 oscillation, the normal-mode loop corner falls to a few kilohertz, and the
 wake misses both wake limits. The
 residual offset reads 0 mV because these runs carry no mismatch. The wake
-deck is not part of this target. A scratch run of it at ss 85 C 1.6 V with
-low passives and samples 1 to 5, with the reading from 2 to 2.6 us, read up
-to 15.58 mV against the 10 mV wake limit on the circuit of commit 1cff48f,
-chain extracted (20.51 mV before the change of pair 0), which also stands in
+deck is not part of this target. Scratch runs of it at ss 85 C 1.6 V with
+low passives, with the reading from 2 to 2.6 us and the chain extracted,
+read up to 42.94 mV over samples 1 to 15 (3 of 15 above the 10 mV wake
+limit; 6.29 mV over samples 1 to 5) on the circuit of commit 75a913f, and
+15.58 mV over samples 1 to 15 (4 of 15 above; 15.58 mV over samples 1 to 5)
+on the circuit of commit 46ee32e. The follower copies changed every seed's
+mismatch draw, and the worst seed of the new circuit is the one whose chain
+needs the largest share of the correction range. The case stands in
 ``signoff/pending``.
 
 .. include:: tables/crossed.rst
@@ -452,7 +462,7 @@ corner with five mismatch seeds and a 5 mV tone, and holds the gain 2 us
 after en within 1 dB of the settled gain of the same instance. The 0.25 mV
 tone of the maximum-gain rows would leave about 10 uV at the output there,
 below the drift of the output's own offset. The table gives these runs from
-the signoff run at commit d2e2701 (chain extracted). ``make wake-min`` adds
+the signoff run at commit b119e5f (chain extracted). ``make wake-min`` adds
 the same deck on nominal devices and was not rerun for this commit.
 
 .. include:: tables/wake_min.rst
@@ -460,9 +470,9 @@ the same deck on nominal devices and was not rerun for this commit.
 In normal mode at vctrl = vdd the offset loop has no correction range, so
 the integrator no longer moves stage 1, and the vtri buffer's output gate is
 held at vss while vlim rises, so vlim does not move after the wake. Over the
-seeds the settled gain spreads from -17.2 to -35.3 dB, where it spread from
+seeds the settled gain spreads from -16.6 to -36.0 dB, where it spread from
 -15.4 to -51.3 dB before the range was cut. The gain error from 2 us after
-en on is at most 0.050 dB and the offset error at most 0.017 mV at every
+en on is at most 0.195 dB and the offset error at most 0.031 mV at every
 corner. No row holds the wake at intermediate controls. Scratch runs on the
 circuit of commit a7e5059 (chain extracted) at ss -40 C 1.6 V with vctrl at
 0.8471 and 0.85 vdd, just below and just above vlim, read at most 0.17 dB
@@ -522,12 +532,12 @@ names. The row must then fail.
      - the A quarters of every input pair wired to the other side's fold node in the layout
      - LVS of the chain (``signoff/vga_chain.toml``)
 
-In the signoff run at commit d2e2701 every fault was caught. With the
+In the signoff run at commit b119e5f every fault was caught. With the
 replica triodes on vss, gmL (R || Rtri) of the worst stage reads 0.72 to 1.07
 against 1.3 to 1.9. With the Miller capacitors halved, the model's loop corner
-reads 64.0 to 114.4 kHz and misses the 100 kHz limit at ff -40 C and
-ff 85 C (109.8 and 114.4 kHz), while its gain still agrees with the
-transistors within 0.022 dB, because the model is fitted to the faulty
+reads 64.0 to 114.5 kHz and misses the 100 kHz limit at ff -40 C and
+ff 85 C (109.9 and 114.5 kHz), while its gain still agrees with the
+transistors within 0.021 dB, because the model is fitted to the faulty
 circuit. The margin is thin, and it rests on how the model's corner is read.
 In a scratch run of the model bench on the faulty circuit at those two
 corners (commit ab055fb, before pair 0's well moved onto its tail), the
@@ -656,9 +666,9 @@ kit's device generators. Every stage has an ABBA common-centroid input pair
 with dummies, loads and triodes interleaved, and the two halves mirrored about
 one axis. Triodes and followers sit in isolated p-wells inside deep n-well,
 with substrate and well ties. ``signoff run signoff/vga_chain.toml`` at commit
-d2e2701 passes DRC, LVS, extraction, the layout fault and the chain's own
+b119e5f passes DRC, LVS, extraction, the layout fault and the chain's own
 gain row (41.1 to 42.9 dB extracted, at least 36 dB) and reports an area of
-32,540 um2.
+34,541 um2.
 
 .. image:: figures/chain_layout.png
 
@@ -668,7 +678,7 @@ plus the diffusion beside it, resistor body plus contact heads) at the
 chain's own ratio of drawn area to device footprint, with MIM capacitors
 counted once at their drawn size, and takes the sequencer from the Liberty
 area of its 52 kit cells. It reads the chain's area from the report of
-``signoff run signoff/vga_chain.toml`` at commit d2e2701. The estimate
+``signoff run signoff/vga_chain.toml`` at commit b119e5f. The estimate
 leaves out the top-level wiring between the blocks.
 
 .. include:: tables/area.rst

@@ -32,7 +32,7 @@ netlist. The design is described in `doc/datasheet.rst`, its review in
 
 ## Results
 
-Figures come from `signoff run signoff/storvga.toml` at commit d2e2701, the
+Figures come from `signoff run signoff/storvga.toml` at commit b119e5f, the
 run that `make test` makes. Rows whose bench contains the gain chain use its
 extracted netlist, with bias, gain control, offset loop and output stage from
 their schematics; signoff's netlist column says "extracted" for those runs.
@@ -46,38 +46,39 @@ corner.
 | gain_max | >= 36 dB | 41.22 dB | ss_m40C_1v60 | met | chain extracted |
 | gain_min | <= 6 dB | -16.15 dB | ss_m40C_1v60 | met | chain extracted |
 | gain_monotonic | >= -0.01 dB | -0.0001 dB | ss_m40C_1v60 | met | chain extracted |
-| bandwidth | >= 120 MHz | 151.9 MHz | ss_085C_1v60 | met | chain extracted |
-| highpass | <= 100 kHz | 55.68 kHz | ff_085C_1v98 | met | chain extracted |
-| noise | <= 15 nV/rtHz | 12.81 nV/rtHz | ss_085C_1v60 | met | chain extracted |
-| offset | -30 to 30 mV | 6.195 mV | ss_m40C_1v60, 3sigma of 50 samples | met | chain extracted |
-| wake_gain | <= 1 dB | 0.1478 dB | ff_m40C_1v98 sample 4 | met | chain extracted |
-| wake_offset | <= 10 mV | 4.258 mV | ss_085C_1v60 sample 5 | met | chain extracted |
+| bandwidth | >= 120 MHz | 172.3 MHz | ss_085C_1v60 | met | chain extracted |
+| highpass | <= 100 kHz | 55.72 kHz | ff_085C_1v98 | met | chain extracted |
+| noise | <= 15 nV/rtHz | 12.8 nV/rtHz | ss_085C_1v60 | met | chain extracted |
+| offset | -30 to 30 mV | 5.787 mV | ss_m40C_1v60, 3sigma of 50 samples | met | chain extracted |
+| wake_gain | <= 1 dB | 0.1067 dB | ff_m40C_1v98 sample 1 | met | chain extracted |
+| wake_offset | <= 10 mV | 3.516 mV | ss_m40C_1v60 sample 3 | met | chain extracted |
 | bias_startup | <= 500 ns | 406.9 ns | ff_085C_1v98 | met | schematic |
 | function_typical | >= 36 dB | 42.99 dB | tt_027C_1v80 | met | chain extracted |
-| function | >= 36 dB | 41.2 dB | ss_m40C_1v60 | met | chain extracted |
-| power_active | <= 8 mW | 6.422 mW | tt_027C_1v80 | met | chain extracted |
+| function | >= 36 dB | 41.21 dB | ss_m40C_1v60 | met | chain extracted |
+| power_active | <= 8 mW | 6.925 mW | tt_027C_1v80 | met | chain extracted |
 | pd_current | <= 1 uA | 0.0033 uA | tt_027C_1v80 | met | chain extracted |
 | stage_stability | >= 45 deg | 65.53 deg | tt_027C_1v80 | met | chain extracted |
-| loop_stability | >= 45 deg | 54.49 deg | ss_m40C_1v60 | met | chain extracted |
+| loop_stability | >= 45 deg | 54.63 deg | ss_m40C_1v60 | met | chain extracted |
 | cmfb_stability | >= 45 deg | 46.95 deg | ss_m40C_1v60 | met | chain extracted |
-| model_gain | <= 1 dB | 0.0214 dB | ss_085C_1v60 | met | model, fitted to chain extracted |
+| model_gain | <= 1 dB | 0.0209 dB | ss_085C_1v60 | met | model, fitted to chain extracted |
 | logic_bench | <= 0 | 0 | tt_027C_1v80 | met | model with kit cells |
 | logic_reset | <= 0 | 0 | tt_027C_1v80 | met | RTL, Icarus |
 | logic_route | <= 0 | 0 | tt_027C_1v80 | met | routed layout |
 | logic_setup | >= 0 ns | 9.362 ns | tt_027C_1v80 | met | routed layout |
 | logic_hold | >= 0 ns | 0.0949 ns | tt_027C_1v80 | met | routed layout |
 | p1db | >= 0.4 Vppd | 0.2519 Vppd | ss_m40C_1v60 vdd=1.6 | missed, stretch | chain extracted |
-| pd_current_fast_hot | <= 5 uA | 0.2939 uA | ff_085C_1v98 | met, stretch | chain extracted |
+| pd_current_fast_hot | <= 5 uA | 0.294 uA | ff_085C_1v98 | met, stretch | chain extracted |
 | gain_window | 1.3 to 1.9 | 1.498 | ff_085C_1v98 | met | chain extracted |
-| ctrl_stability | >= 45 deg | 54.16 deg | ff_m40C_1v98 | met | chain extracted |
-| offset_corners | -30 to 30 mV | 7.453 mV | ff_m40C_1v98, 3sigma of 50 samples | met | chain extracted |
-| mode_step | -5 to 5 mV | 3.749 mV | ff_m40C_1v98, 3sigma of 50 samples | met | chain extracted |
-| wake_offset_seeds | <= 10 mV | 4.258 mV | ss_085C_1v60 sample 5 | met | chain extracted |
-| wake_offset_spread | -10 to 10 mV | 6.569 mV | ss_085C_1v60, 3sigma of 20 samples | met | chain extracted |
-| wake_offset_mixer | <= 10 mV | 13.24 mV | ss_m40C_1v60 ftone=2.0173meg srcos=2m sample 5 | missed | chain extracted |
-| wake_offset_range | <= 10 mV | 309.9 mV | ff_085C_1v98 ftone=2.0173meg srcos=-28m | missed | chain extracted |
-| wake_gain_min | <= 1 dB | 0.0495 dB | ss_m40C_1v60 control=1 tone=5m sample 1 | met | chain extracted |
-| model_highpass | <= 100 kHz | 55.23 kHz | ff_085C_1v98 | met | model, fitted to chain extracted |
+| ctrl_stability | >= 45 deg | 54.09 deg | ff_m40C_1v98 | met | chain extracted |
+| offset_corners | -30 to 30 mV | 7.044 mV | ff_m40C_1v98, 3sigma of 50 samples | met | chain extracted |
+| offset_control | -30 to 30 mV | -23.49 mV | ss_m40C_1v60 vctrl_v=1.475, 3sigma of 50 samples | met | chain extracted |
+| mode_step | -5 to 5 mV | -3.831 mV | ff_085C_1v98, 3sigma of 50 samples | met | chain extracted |
+| wake_offset_seeds | <= 10 mV | 7.758 mV | ss_085C_1v60 sample 12 | met | chain extracted |
+| wake_offset_spread | -10 to 10 mV | -7.553 mV | ss_085C_1v60, 3sigma of 20 samples | met | chain extracted |
+| wake_offset_mixer | <= 10 mV | 15.41 mV | ss_m40C_1v60 ftone=2.0173meg srcos=2m sample 2 | missed | chain extracted |
+| wake_offset_range | <= 10 mV | 310 mV | ff_085C_1v98 ftone=2.0173meg srcos=28m | missed | chain extracted |
+| wake_gain_min | <= 1 dB | 0.1954 dB | ss_m40C_1v60 control=1 tone=5m sample 4 | met | chain extracted |
+| model_highpass | <= 100 kHz | 55.27 kHz | ff_085C_1v98 | met | model, fitted to chain extracted |
 
 The model's figures are compared with transistors in the datasheet. The
 specification's offset row and offset_corners and mode_step read the
@@ -97,7 +98,7 @@ delayed-tone wakes) are make targets, recorded in the datasheet.
 
 The chain alone (`signoff run signoff/vga_chain.toml`, same commit) passes
 DRC, LVS, extraction and its layout fault, meets its gain row at 41.1 to
-42.9 dB extracted and covers 32,540 um2. The whole macro is estimated at
+42.9 dB extracted and covers 34,541 um2. The whole macro is estimated at
 about 0.18 mm2 (`make area`).
 
 ## Building and testing

@@ -234,12 +234,13 @@ tail, the loop meets the specification's wake offset at every corner. With 2
 mV at the source it misses 10 mV at ss -40 C 1.6 V in two seeds of five, and
 it cannot slew the whole correction range within the wake, because the chain
 clips at about 0.25 V and the fast loop sees no more than that. An instance
-whose chain needs a large share of the range therefore misses by far more,
-and no row runs such a seed: with 2 mV at the source at ss -40 C 1.6 V,
-seed 12 of the circuit of commit 75a913f, whose chain needs a third of the
-range (the largest need of 50 seeds in op_offset), reads 145.5 mV, and seed
-38 of the circuit of commit 46ee32e, which needs a quarter, 111.5 mV
-(scratch wake runs, chain extracted). Slew
+whose chain needs a large share of the range therefore misses by far more
+with 2 mV at the source, and no row runs such a seed that way: at ss -40 C
+1.6 V, seed 12 of the circuit of commit 75a913f, whose chain needs a third
+of the range (the largest need of 50 seeds in op_offset), reads 145.5 mV,
+and seed 38 of the circuit of commit 46ee32e, which needs a quarter,
+111.5 mV (scratch wake runs, chain extracted). Without the 2 mV, seed 12
+reads 7.76 mV at ss 85 C in wake_offset_seeds. Slew
 boosters brought the range within 17 to 33 mV but drove the fast loop into a
 limit cycle near the null, so none was kept (Design failures, "Whole
 correction range too slow to acquire"). Both rows stand open in

@@ -983,8 +983,9 @@ so it took half the tail, and the switches cut the transconductor's tails,
 65 to 115 mV below vlim at tt and the ss corners (DC sweeps on nominal
 devices in 25 mV steps), where the chain still had about 27 dB of gain at
 ss -40 C. vtri follows vctrl about 25 mV below it and comes within 2 mV of
-vlim only once vctrl is 35 to 40 mV above it (tt and the ss corners). At vdd, where the correction has no range,
-the offset is that of the chain and the output stage. A regression of each
+vlim only once vctrl is 35 to 40 mV above it (tt and the ss corners). At
+vdd, where the correction has no range, the offset is that of the chain and
+the output stage. A regression of each
 stage's own output offset on the threshold differences of its device pairs
 (50 seeds at that corner, every block from its schematic) gave the
 pfet_01v8_lvt followers of stages 3 and 4 (8 um by 0.35 um, 10.1 and 8.8 mV
@@ -993,8 +994,7 @@ the output stage 3.4 mV.
 
 Fix: the vctrl device is a quarter of the vlim device, so the switch gates
 rise to within 0.45 V of vdd only 60 to 135 mV above vlim at the five
-corners, once vtri has reached vlim.
-Stages 3 and 4 have four copies of the follower and of its source, at the
+corners, once vtri has reached vlim. Stages 3 and 4 have four copies of the follower and of its source, at the
 same current density, so the follower lifts as before at every corner and
 its threshold mismatch is halved, for about 0.28 mA more supply current.
 A single larger follower at the old current lifts by a different amount
@@ -1023,14 +1023,15 @@ integrator's at ff 85 C 1.6 V (63.2 dB before, 60 dB budget).
      - offset_control 24.12 mV; stb at sf -40 C 8.84 deg of offset-loop
        margin (5.88 deg from schematics); not kept
    * - every follower 64 um by 0.35 um (schematics only)
-     - lift 100 to 135 mV lower; at ff 85 C the input-pair tails of
-       stages 2 to 4 keep 0.20 V against 0.25 V of vdsat; not kept
+     - lift 100 to 135 mV lower; at ff 85 C the input-pair tail of
+       stage 2 keeps 0.20 V against 0.25 V of vdsat; not kept
    * - every follower 56 um by 0.45 um or 0.43 um, with the
        transconductor's degeneration 8.55 or 8.75 kohm a side instead of 8
        to hold the fast loop's crossover
      - offset_control 25.04 or 22.78 mV; stb at sf -40 C 32.04 and 43.75
-       deg, or 37.58 and 44.21 deg; DC gain 60.3 or 58.3 dB; each worsens
-       a crossed case; not kept
+       deg, or 37.58 and 44.21 deg; DC gain 60.3 dB (with 8.75 kohm; the
+       degeneration does not move it) or 58.3 dB; each worsens a crossed
+       case; not kept
    * - four follower copies in stages 3 and 4 at one current density (kept)
      - offset_control 23.49 mV; stb at sf -40 C 33.63 and 44.02 deg; DC
        gain 63.23 dB
@@ -1045,8 +1046,7 @@ Not mended: between the point where the loop loses its reach, near vlim,
 and the cut, the integrator sits at its limit in a mismatched instance and
 the whole correction current lowers the gain below its minimum (scratch AC
 at 10 MHz at ss -40 C 1.6 V on the circuit of commit 75a913f over samples
-1 to 10, chain extracted: the
-gain at 1.4 or 1.425 V lay 2.2 to 17.3 dB below the same instance's gain
-at vdd). At the cut the gain
-steps back up to its minimum. No row holds the gain with mismatch near the
+1 to 10, chain extracted: the gain at 1.4 or 1.425 V lay 2.2 to 17.3 dB
+below the same instance's gain at vdd). At the cut the gain steps back up
+to its minimum. No row holds the gain with mismatch near the
 top of the range.

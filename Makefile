@@ -20,7 +20,7 @@ kit_spice := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 crossed_benches := ac_gain op_offset stb startup outbuf_block
 fast_low := $(BUILD)/fast_low
 
-.PHONY: all netlists cosim osdi sequencer layout python sim test crossed wake-min wake-checks monte-carlo model-temp two-tone results area plots layout-plot clean
+.PHONY: all netlists cosim osdi sequencer layout python sim test crossed wake-min wake-checks wake-control monte-carlo model-temp two-tone results area plots layout-plot clean
 
 all: netlists cosim osdi sequencer layout
 
@@ -90,6 +90,22 @@ wake-min: all python
 	-$(SIGNOFF) sim benches/wake_min.toml wake --at control=1 --at tone=5m -j $(JOBS) --out $(BUILD)/wake_min
 	$(PYTHON) doc/tables.py wake-min $(BUILD)/wake_min/spec signoff/storvga.limits.toml \
 		doc/tables/wake_min.rst --params _control_1.0_tone_5m
+
+# the wake from about 30 dB of gain to past the correction cut at the corners that the wake_control
+# rows leave out, five seeds each
+WAKE_CONTROL_ss_085C_1v60 ?= 1.15,1.2,1.25,1.3,1.35,1.425
+WAKE_CONTROL_ff_m40C_1v98 ?= 1.225,1.275,1.325,1.375,1.425
+WAKE_CONTROL_ff_085C_1v98 ?= 1.1,1.15,1.2,1.25,1.3,1.425
+
+wake-control: all python
+	rm -rf $(BUILD)/wake_control
+	-$(SIGNOFF) sim benches/wake_min.toml wake --corner ss_085C_1v60 --at vctrl_v=$(WAKE_CONTROL_ss_085C_1v60) \
+		--at tone_low=5m -j $(JOBS) --out $(BUILD)/wake_control/ss_085C_1v60
+	-$(SIGNOFF) sim benches/wake_min.toml wake --corner ff_m40C_1v98 --at vctrl_v=$(WAKE_CONTROL_ff_m40C_1v98) \
+		--at tone_low=5m -j $(JOBS) --out $(BUILD)/wake_control/ff_m40C_1v98
+	-$(SIGNOFF) sim benches/wake_min.toml wake --corner ff_085C_1v98 --at vctrl_v=$(WAKE_CONTROL_ff_085C_1v98) \
+		--at tone_low=5m -j $(JOBS) --out $(BUILD)/wake_control/ff_085C_1v98
+	$(PYTHON) doc/tables.py wake-control $(BUILD)/wake_control signoff/storvga.limits.toml doc/tables/wake_control.rst
 
 # op_offset at every corner and the wake deck at the corner of its worst offset, long fixed-seed draws
 MC_JOBS ?= $(JOBS)

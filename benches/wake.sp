@@ -12,16 +12,21 @@ storvga wake: whole macro and sequencer from power-down, tone throughout
 .param phase = 0
 .param srcos = 0
 .param control = 0
+.param vctrl_v = 0
+* tone used instead where the settled gain of the instance is below 0 dB, 0 for none
+.param tone_low = 0
 
 * read back by the post
 .csparam enable_s = {ten}
 .csparam tone_hz = {ftone}
+.csparam tone_low_v = {tone_low}
+.csparam tone_v = {tone}
 
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 iref vref iref 20u
-* control as a share of the supply, 0 for maximum gain
-vc vctrl 0 {control * vdd}
+* control as a share of the supply plus vctrl_v volts, both 0 for maximum gain
+vc vctrl 0 {control * vdd + vctrl_v}
 
 vclk clk 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
 vrst rst_n 0 pwl(0 0 100n 0 101n {vdd})
@@ -63,7 +68,13 @@ ac lin 1 $&tone_hz $&tone_hz
 let gain_final = db((v(outp) - v(outn)) / (v(sp) - v(sn)))
 echo final_gain_db = $&gain_final
 
-* wake from power-down under the sequencer
+* wake from power-down under the sequencer, with the low-gain tone where it applies
+let tone_mv = tone_v * 1e3
+if tone_low_v > 0 and gain_final < 0
+  alterparam tone = $&tone_low_v
+  let tone_mv = tone_low_v * 1e3
+end
+echo tone_mv = $&tone_mv
 alterparam awake = 0
 reset
 save sp sn outp outn ready xdut.bias_en xdut.fast1 xdut.fast4 xdut.mute

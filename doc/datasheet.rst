@@ -198,7 +198,8 @@ from closed-loop peaking through the two-pole relation, which reads 65.5 deg
 for a response with no peaking, so that figure is a lower bound. The operating point of the noise deck at one
 corner converged only through ngspice's transient fallback, which the
 sign-off prints as a note. The rows wake_offset_mixer and wake_offset_range
-miss and stand in ``signoff/pending`` (Offset loop and wake).
+and the four wake_control rows miss and stand in ``signoff/pending`` (Offset
+loop and wake, Wake at minimum and intermediate gain).
 
 .. image:: figures/gain_vctrl.png
 
@@ -215,8 +216,10 @@ The project holds the offset loop to rows of its own beside the
 specification's: the residual offset and the mode step at every corner with
 50 seeds (offset_corners, mode_step), the gain-control end point and its
 loops (gain_window, ctrl_stability), two harder wake cases
-(wake_offset_mixer, wake_offset_range), and the wake gain at minimum gain
-(wake_gain_min), because the specification's wake row names no gain setting.
+(wake_offset_mixer, wake_offset_range), and the wake at minimum gain
+(wake_gain_min) and at intermediate controls (wake_control_offset,
+wake_control_gain and their typical-corner rows), because the specification's
+wake row names no gain setting.
 The specification's offset row names no control setting either, and
 op_offset reads it at vctrl = 0, so offset_control runs the same bench at
 ss -40 C 1.6 V with 50 seeds at every control from 1.2 V to vdd in 25 mV
@@ -230,7 +233,9 @@ instance. wake_offset_seeds holds the offset error at ss 85 C 1.6 V, the
 corner of its worst error, with 20 seeds, and wake_offset_spread reads the
 signed errors of the same 20 runs as mean and 3 sigma, as the offset rows
 do. With the load-gate kick, the later gear drops and pair 0's well on its
-tail, the loop meets the specification's wake offset at every corner. With 2
+tail, the loop meets the specification's wake offset at maximum gain at
+every corner, but not at intermediate controls (Wake at minimum and
+intermediate gain). With 2
 mV at the source it misses 10 mV at ss -40 C 1.6 V in two seeds of five, and
 it cannot slew the whole correction range within the wake, because the chain
 clips at about 0.25 V and the fast loop sees no more than that. An instance
@@ -455,8 +460,8 @@ needs the largest share of the correction range. The case stands in
 
 .. include:: tables/crossed.rst
 
-Minimum-gain wake
------------------
+Wake at minimum and intermediate gain
+-------------------------------------
 
 The own row wake_gain_min runs the wake deck at vctrl = vdd at every locked
 corner with five mismatch seeds and a 5 mV tone, and holds the gain 2 us
@@ -474,12 +479,32 @@ held at vss while vlim rises, so vlim does not move after the wake. Over the
 seeds the settled gain spreads from -16.6 to -36.0 dB, where it spread from
 -15.4 to -51.3 dB before the range was cut. The gain error from 2 us after
 en on is at most 0.195 dB and the offset error at most 0.031 mV at every
-corner. No row holds the wake at intermediate controls. Scratch runs on the
-circuit of commit a7e5059 (chain extracted) at ss -40 C 1.6 V with vctrl at
-0.8471 and 0.85 vdd, just below and just above vlim, read at most 0.17 dB
-over two seeds each, and at ff 85 C 1.98 V with vctrl at 0.624 vdd 0.16 dB
-on nominal devices (Design failures, "Integrator wound up at minimum
-gain").
+corner.
+
+Between maximum and minimum gain the wake misses both wake limits. The rows
+wake_control_offset and wake_control_gain run the wake deck with five seeds
+at ss -40 C 1.6 V at vctrl = 1.3, 1.35, 1.4 and 1.425 V, and their typical
+rows at tt at 1.25, 1.3, 1.35 and 1.375 V, from about 30 dB of gain to the
+correction cut. The tone is 5 mV at the source wherever the settled gain of
+the instance is below 0 dB, and 0.25 mV elsewhere. ``make wake-control`` runs
+the same deck over the same span at the other three corners and writes the
+table below (signoff sim runs of the target's commands on the circuit of
+commit 128ae54, chain extracted). At 1.425 V, past the nominal cut, one
+seed of five at ff -40 C 1.98 V and two at ff 85 C 1.98 V are not yet cut
+and miss the gain. The offset misses where the settled gain lies
+between about 0 and 30 dB. vlim rises only once the bias is up and vtri
+cannot pass it, so vtri reaches its final level only 0.9 to 1.3 us after en,
+and the fast loop nulls the offset at a gain that is not the final one. At
+the final gain the loop left after gear 1 is too slow to remove the rest.
+The gain misses between the point where the loop loses its reach and the
+cut, where the settled state is the integrator at its limit, which lowers the
+gain below its minimum, and 2 us after en the integrator is still near its
+reset value. Three recorded attempts on the offset case did not close it,
+and none of them acts on the gain case (Design failures, "Wake at
+intermediate controls"). The four rows stand in
+``signoff/pending`` with their figures from the results table.
+
+.. include:: tables/wake_control.rst
 
 Delayed tone and fast mode tied low
 -----------------------------------
@@ -639,8 +664,9 @@ Offset loop (``vga_dcoc``)
    correction current lowers the gain below its minimum, by up to 17.3 dB
    against the same instance's gain at vdd (scratch AC runs at 10 MHz at
    ss -40 C 1.6 V on the circuit of commit 75a913f, samples 1 to 10, vctrl
-   in 25 mV steps, chain extracted); at the cut the gain steps back up to its minimum. No row
-   holds the gain with mismatch there. The second stage's common mode is
+   in 25 mV steps, chain extracted); at the cut the gain steps back up to
+   its minimum. A wake leaves the integrator near its reset value there, so
+   the gain 2 us after en is not the settled one (wake_control_gain). The second stage's common mode is
    sensed at the midpoint of the transconductor's degeneration. While mute is high the
    integrator outputs and first-stage drains are shorted. A MIM capacitor of
    0.2 to 0.32 pF from each gear net to the load gates moves them by that

@@ -1050,3 +1050,62 @@ at 10 MHz at ss -40 C 1.6 V on the circuit of commit 75a913f over samples
 below the same instance's gain at vdd). At the cut the gain steps back up
 to its minimum. No row holds the gain with mismatch near the
 top of the range.
+
+Wake at intermediate controls
+-----------------------------
+
+With mismatch, the wake deck at controls between maximum and minimum gain read
+the output up to 26.45 mV and the gain up to 19.96 dB away from the settled
+values of the same instance from 2 us after en on (scratch signoff run of the
+wake_control rows on the circuit of commit 128ae54, five seeds at each of four
+controls at ss -40 C 1.6 V and at tt, chain extracted). The offset misses
+where the settled gain lies between about 0 and 30 dB, and the gain misses
+between the point where the loop loses its reach and the correction cut. The
+locked wake rows run at maximum gain and wake_gain_min at vdd, past the cut,
+and offset_control reads only the operating point, so none of them ran these
+controls.
+
+Nodes saved in scratch reruns of these runs show why the offset misses. vlim
+starts to rise only 0.5 to 0.7 us after en, once the bias is up, and vtri
+cannot pass it. At ss -40 C and 1.3 V the chain therefore sits near maximum
+gain until about 0.8 us after en, and vtri is still some 15 mV from its final
+level at 1.1 us, shortly before gear 1 drops at 1.2 us. At tt and 1.25 V vlim
+overshoots to 1.40 V, vtri follows it to 1.39 V (the chain near its minimum
+gain) and comes down to its final 1.232 V only by about 1.3 us. The fast loop
+thus nulls the output at a gain that is not the final one. In sample 1 at tt
+the output was within 0.2 mV of its settled offset 0.8 us after en and
+19.3 mV from it once vtri had settled, and the loop, whose gain falls with the chain's, moved
+it by under 0.1 mV from then to 2.6 us. Between the loss of reach and the cut
+the settled state is the integrator at its limit (Correction cut below
+vlim), which the small residual offset drives it toward only slowly. In
+sample 2 at tt and 1.3 V its differential output was 26 mV 2.6 us after en,
+so the gain there is that of an integrator near its reset value.
+
+Three changes were tried in scratch reruns of the same runs, on the netlists
+of that run, at ss -40 C 1.3 and 1.35 V and tt 1.25 V (offset) with tt 1.3 V
+added for the first (gain). None was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Figures
+   * - none
+     - 26.45, 19.81 and 19.76 mV at ss -40 C 1.3 V, 1.35 V and tt 1.25 V;
+       10.24 dB at tt 1.3 V
+   * - an undegenerated PMOS pair beside the feedback transconductor, its
+       tail a mirror of an nfet_01v8 replica of the stage 1 triode gated by
+       vctrl, on a diode at the level of the stage 1 load gates, and limited
+       by a vbp_gm source; its tail was 4 to 9 uA at 35 dB of gain, 7 to
+       16 uA at 28 dB and 15 to 44 uA at 0 dB (nominal DC sweeps at tt,
+       ss -40 C and ff 85 C)
+     - 19.30, 19.83 and 17.63 mV; 7.44 dB at tt 1.3 V; its common-mode
+       current into the stage 1 load gates moved the settled gain by up to
+       6.4 dB
+   * - the replica amplifier's Miller capacitor halved to 0.25 pF, so that
+       vlim rises sooner
+     - 24.02, 16.99 and 19.54 mV, with a gain error of 25.2 dB in one seed
+       at ss -40 C 1.35 V
+   * - both
+     - 14.41, 14.17 and 16.82 mV, with gain errors of 1.36 to 2.86 dB at
+       ss -40 C 1.35 V, against at most 0.99 dB without the changes

@@ -345,9 +345,48 @@ def row_table(folder, config_path, bench, params, corners, title):
     return "\n".join(lines) + "\n"
 
 
+CONTROL_RUN = re.compile(r"(?P<corner>[A-Za-z0-9]+_[A-Za-z0-9]+_[A-Za-z0-9]+)_tone_low_[^_]+_vctrl_v_(?P<vctrl>[0-9.]+)_sample_\d+")
+
+
+def control_table(folder, limits_path, title):
+    """Wake errors of mismatch samples at each control, one line per corner and control, from the
+    run folders of one signoff sim per corner below folder."""
+    limits = row_limits([limits_path])
+    columns = [("wake.offset_err_mv", "offset error (mV)"), ("wake.gain_err_db", "gain error (dB)")]
+    for figure, _ in columns:
+        if figure not in limits:
+            raise MeasureError(f"{limits_path} has no row on {figure}")
+    groups = {}
+    for corner_folder in sorted(os.listdir(folder)) if os.path.isdir(folder) else []:
+        bench_folder = os.path.join(folder, corner_folder, "spec", "wake")
+        if not os.path.isdir(bench_folder):
+            continue
+        for name in os.listdir(bench_folder):
+            match = CONTROL_RUN.fullmatch(name)
+            if match:
+                key = (match["corner"], float(match["vctrl"]))
+                groups.setdefault(key, []).append(runfiles.figures(os.path.join(bench_folder, name)))
+    if not groups:
+        raise MeasureError(f"no wake runs at a set control in {folder}")
+    lines = header(title, ["corner", "vctrl (V)", "settled gain (dB)"] + [text for _, text in columns])
+    for (corner, vctrl), found in sorted(groups.items()):
+        cells = []
+        for figure in ["wake.final_gain_db"] + [figure for figure, _ in columns]:
+            name = figure.split(".", 1)[1]
+            if any(name not in run for run in found):
+                raise MeasureError(f"a wake run at {corner} and {vctrl} V printed no {name}")
+            values = [run[name] for run in found]
+            if figure == "wake.final_gain_db":
+                cells.append(f"{min(values):.1f} to {max(values):.1f}")
+            else:
+                cells.append(row_cell(values, limits[figure])[0])
+        lines += [f"   * - {corner}", f"     - {vctrl:g}"] + [f"     - {text}" for text in cells]
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["crossed", "wake-min", "wake-delay", "wake-fast-low", "monte-carlo", "results", "summary"])
+    parser.add_argument("kind", choices=["crossed", "wake-min", "wake-delay", "wake-fast-low", "wake-control", "monte-carlo", "results", "summary"])
     parser.add_argument("runs", help="the spec folder of a signoff sim run")
     parser.add_argument("config", help="the configuration whose corners were run")
     parser.add_argument("output")
@@ -362,6 +401,8 @@ def main():
         text = summary(arguments.runs, arguments.config)
     elif arguments.kind == "results":
         text = results(arguments.runs, arguments.config, arguments.params.strip("_") or "signoff run")
+    elif arguments.kind == "wake-control":
+        text = control_table(arguments.runs, arguments.config, title)
     elif arguments.kind in ("crossed", "wake-min"):
         figures = CROSSED if arguments.kind == "crossed" else WAKE
         text = table(arguments.runs, arguments.config, figures, arguments.params, title)

@@ -89,12 +89,14 @@ the two-pole relation; a response with no peaking reads 65.5 deg, so that
 figure is a lower bound. The power bench runs the synthesised sequencer as
 kit cells at transistor level, so the power-down figures include its flops.
 The stretch row p1db misses at three corners and gates nothing. The own rows
-wake_offset_mixer and wake_offset_range miss after three or more recorded
-attempts each and stand in `signoff/pending` with their best figures, which
+wake_offset_mixer and wake_offset_range, and the four wake_control rows,
+which hold the wake at intermediate controls at ss -40 C 1.6 V and tt, miss
+after three or more recorded attempts each and stand in `signoff/pending`
+with their best figures, which
 `make test` prints, together with the crossed-corner cases that are still
 open. The records too long for CI (long Monte Carlo, the model over
-temperature and its two-tone test, crossed corners, the minimum-gain and
-delayed-tone wakes) are make targets, recorded in the datasheet.
+temperature and its two-tone test, crossed corners, the minimum-gain,
+intermediate-control and delayed-tone wakes) are make targets, recorded in the datasheet.
 
 The chain alone (`signoff run signoff/vga_chain.toml`, same commit) passes
 DRC, LVS, extraction and its layout fault, meets its gain row at 41.1 to
@@ -127,6 +129,7 @@ gate. Other targets:
 | `make layout-plot` | redraws `doc/figures/chain_layout.png` (needs the klayout Python module) |
 | `make crossed` | each block's shortest bench at eight crossed corners, into `doc/tables/crossed.rst` |
 | `make wake-min` | the wake deck at vctrl = vdd at every corner, into `doc/tables/wake_min.rst` |
+| `make wake-control` | the wake deck with five seeds from about 30 dB of gain to past the correction cut at ss 85 C 1.6 V, ff -40 C 1.98 V and ff 85 C 1.98 V, into `doc/tables/wake_control.rst` |
 | `make wake-checks` | the locked wake rows with the tone delayed by a quarter period at every corner, and the wake at tt with the fast groups tied low in a patched copy, into `doc/tables/wake_delay.rst` and `doc/tables/wake_fast_low.rst` |
 | `make monte-carlo` | op_offset with 1000 seeds at every corner and the wake deck with 50 seeds at ss 85 C 1.6 V, into `doc/tables/monte_carlo.rst` |
 | `make model-temp` | the model bench at tt over -40 to 85 C and the model's control sweep on each card, into `doc/tables/model_temp.rst` and `doc/figures/model_gain_temp.png` |

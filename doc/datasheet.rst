@@ -495,7 +495,9 @@ and miss the gain. The offset misses where the settled gain lies
 between about 0 and 30 dB. vlim rises only once the bias is up and vtri
 cannot pass it, so vtri reaches its final level only 0.9 to 1.3 us after en,
 and the fast loop nulls the offset at a gain that is not the final one. At
-the final gain the loop left after gear 1 is too slow to remove the rest.
+the final gain the loop left after gear 1 is too slow to remove the rest,
+because the loop's speed falls with the chain's gain (the fast crossover is
+2.24 MHz at vctrl = 0 and 71 kHz at 1.25 V at tt, nominal devices).
 The gain misses between the point where the loop loses its reach and the
 cut, where the settled state is the integrator at its limit, which lowers the
 gain below its minimum, and 2 us after en the integrator is still near its
@@ -666,7 +668,10 @@ Offset loop (``vga_dcoc``)
    ss -40 C 1.6 V on the circuit of commit 75a913f, samples 1 to 10, vctrl
    in 25 mV steps, chain extracted); at the cut the gain steps back up to
    its minimum. A wake leaves the integrator near its reset value there, so
-   the gain 2 us after en is not the settled one (wake_control_gain). The second stage's common mode is
+   the gain 2 us after en is not the settled one (wake_control_gain).
+   Below that point the offset 2 us after en misses where vtri settles late
+   in the fast window (Wake at minimum and intermediate gain). The second
+   stage's common mode is
    sensed at the midpoint of the transconductor's degeneration. While mute is high the
    integrator outputs and first-stage drains are shorted. A MIM capacitor of
    0.2 to 0.32 pF from each gear net to the load gates moves them by that

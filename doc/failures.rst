@@ -1074,12 +1074,27 @@ overshoots to 1.40 V, vtri follows it to 1.39 V (the chain near its minimum
 gain) and comes down to its final 1.232 V only by about 1.3 us. The fast loop
 thus nulls the output at a gain that is not the final one. In sample 1 at tt
 the output was within 0.2 mV of its settled offset 0.8 us after en and
-19.3 mV from it once vtri had settled, and the loop, whose gain falls with the chain's, moved
-it by under 0.1 mV from then to 2.6 us. Between the loss of reach and the cut
+19.3 mV from it once vtri had settled, and the loop, whose gain falls with
+the chain's, moved it by under 0.1 mV from then to 2.6 us. Between the loss of reach and the cut
 the settled state is the integrator at its limit (Correction cut below
 vlim), which the small residual offset drives it toward only slowly. In
 sample 2 at tt and 1.3 V its differential output was 26 mV 2.6 us after en,
 so the gain there is that of an integrator near its reset value.
+
+The loop's own speed falls with the chain's gain. A scratch copy of the stb
+bench that breaks the offset loop at each control (nominal devices, every
+block from its schematic) read the fast loop's crossover at 2.24 MHz at
+vctrl = 0, 71 kHz at 1.25 V and 7 kHz at 1.3 V at tt, and 1.58 MHz, 316 kHz
+and 35 kHz at 0, 1.3 and 1.35 V at ss -40 C. A loop as fast at every control
+as at maximum gain would need 30 to 300 times its transconductance there.
+With the degeneration of all four fast groups shorted, the crossover rose
+only 5.6-fold at 1.25 V at tt and at 1.3 V at ss -40 C, and the loop was
+unstable at maximum gain, so shorting it can only act where the gain is low
+and gives no more than that factor. In wake reruns with groups 1 and 2
+shorted at every control, as a bound, the worst seeds read 6.40 mV at
+ss -40 C 1.3 V, 13.19 mV at 1.35 V and 11.43 mV at tt 1.25 V (the seeds
+with the largest errors before: two at 1.3 V, one at 1.35 V and three at
+tt).
 
 Three changes were tried in scratch reruns of the same runs, on the netlists
 of that run, at ss -40 C 1.3 and 1.35 V and tt 1.25 V (offset) with tt 1.3 V
@@ -1102,10 +1117,11 @@ added for the first (gain). None was kept.
      - 19.30, 19.83 and 17.63 mV; 7.44 dB at tt 1.3 V; its common-mode
        current into the stage 1 load gates moved the settled gain by up to
        6.4 dB
-   * - the replica amplifier's Miller capacitor halved to 0.25 pF, so that
-       vlim rises sooner
+   * - the replica amplifier's Miller capacitor halved to 0.25 pF, to
+       speed the replica loop at wake
      - 24.02, 16.99 and 19.54 mV, with a gain error of 25.2 dB in one seed
        at ss -40 C 1.35 V
    * - both
-     - 14.41, 14.17 and 16.82 mV, with gain errors of 1.36 to 2.86 dB at
-       ss -40 C 1.35 V, against at most 0.99 dB without the changes
+     - 14.41, 14.17 and 16.82 mV, with gain errors of up to 2.86 dB at
+       ss -40 C 1.35 V (four of five seeds above 1 dB), against at most
+       0.99 dB without the changes

@@ -4,7 +4,7 @@ storvga ac_gain: gain against vctrl, bandwidth, offset-loop corner and the gain 
 
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
 
-xdcoc outp outn fast fast fast fast bias_en mute corrp corrn cmfb cmfb cms cms vbn_gm vbp_gm vbn_ref vctrl vlim vdd 0 vga_dcoc
+xdcoc outp outn fast fast fast fast bias_en mute corrp corrn cmfb cmfb cms cms vbn_gm vbp_gm vbn_ref vctrl vlim vtri vdd 0 vga_dcoc
 xctrl vctrl vtri vtri vlim vlim bias_en vbp_gm vcp vbn_ref vbp_ref vdd 0 vga_ctrl
 
 vsp sp 0 dc 0.9 ac 0.5

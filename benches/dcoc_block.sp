@@ -18,6 +18,8 @@ vmute mute 0 0
 * maximum gain: the control at 0 V and the gain-control limit at its level of about 1.3 V
 vctl vctrl 0 0
 vlim vlim 0 1.3
+* the triodes' gate at maximum gain, so the fast-mode boost stays off
+vtr vtri 0 0
 xbias iref bias_en vbn_gm vbp_gm vcp vbn_ref vbp_ref vdd 0 vga_bias
 
 * input offset: settled at zero, then steps of 10 mV and of the whole range
@@ -42,7 +44,7 @@ ron oen outn 100
 cop outp 0 0.5p
 con outn 0 0.5p
 
-xdut outp outn fast1 fast2 fast3 fast4 bias_en mute corrp corrn cmfb cmfb cms cms vbn_gm vbp_gm vbn_ref vctrl vlim vddd 0 vga_dcoc
+xdut outp outn fast1 fast2 fast3 fast4 bias_en mute corrp corrn cmfb cmfb cms cms vbn_gm vbp_gm vbn_ref vctrl vlim vtri vddd 0 vga_dcoc
 
 .control
 set num_threads=1

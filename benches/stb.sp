@@ -6,7 +6,7 @@ storvga stb: loop gains of the offset loop, the common-mode loops and the contro
 * inductors, so the operating point is that of the core. Test currents enter
 * corrp, corrn, cmfb_in and cms_in; test voltages sit in the control cell's
 * sense inputs.
-xdcoc outp outn fast fast fast fast bias_en mute retp retn cmfb_out cmfb_in cms_out cms_in vbn_gm vbp_gm vbn_ref vctrl vlim_sense vdd 0 vga_dcoc
+xdcoc outp outn fast fast fast fast bias_en mute retp retn cmfb_out cmfb_in cms_out cms_in vbn_gm vbp_gm vbn_ref vctrl vlim_sense vtri vdd 0 vga_dcoc
 xctrl vctrl vtri vtri_sense vlim vlim_sense bias_en vbp_gm vcp vbn_ref vbp_ref vdd 0 vga_ctrl
 
 * correction current returns into an AC ground through 0 V probes

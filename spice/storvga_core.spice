@@ -4,7 +4,7 @@
 xbias iref bias_en vbn_gm vbp_gm vcp vbn_ref vbp_ref vdd vss vga_bias
 xchain inp inn mute corrp corrn vtri chp chn vbn_gm vbp_gm vcp vbn_ref vbp_ref bias_en vdd vss vga_chain
 xout chp chn outp outn vbn_ref bias_en vdd vss vga_outbuf
-xdcoc outp outn fast1 fast2 fast3 fast4 bias_en mute corrp corrn cmfb cmfb cms cms vbn_gm vbp_gm vbn_ref vctrl vlim vdd vss vga_dcoc
+xdcoc outp outn fast1 fast2 fast3 fast4 bias_en mute corrp corrn cmfb cmfb cms cms vbn_gm vbp_gm vbn_ref vctrl vlim vtri vdd vss vga_dcoc
 xctrl vctrl vtri vtri vlim vlim bias_en vbp_gm vcp vbn_ref vbp_ref vdd vss vga_ctrl
 
 * wire estimates

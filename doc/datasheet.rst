@@ -197,9 +197,10 @@ the voltage ratio alone reads the margin high. Stage margins are estimates
 from closed-loop peaking through the two-pole relation, which reads 65.5 deg
 for a response with no peaking, so that figure is a lower bound. The operating point of the noise deck at one
 corner converged only through ngspice's transient fallback, which the
-sign-off prints as a note. The rows wake_offset_mixer and wake_offset_range
-and the four wake_control rows miss and stand in ``signoff/pending`` (Offset
-loop and wake, Wake at minimum and intermediate gain).
+sign-off prints as a note. The rows wake_offset_mixer, wake_offset_range,
+wake_control_offset, wake_control_gain and wake_control_gain_tt miss and
+stand in ``signoff/pending`` (Offset loop and wake, Wake at minimum and
+intermediate gain).
 
 .. image:: figures/gain_vctrl.png
 
@@ -234,8 +235,8 @@ corner of its worst error, with 20 seeds, and wake_offset_spread reads the
 signed errors of the same 20 runs as mean and 3 sigma, as the offset rows
 do. With the load-gate kick, the later gear drops and pair 0's well on its
 tail, the loop meets the specification's wake offset at maximum gain at
-every corner, but not at intermediate controls (Wake at minimum and
-intermediate gain). With 2
+every corner, and at intermediate controls in every run but one seed at
+ss -40 C 1.35 V (Wake at minimum and intermediate gain). With 2
 mV at the source it misses 10 mV at ss -40 C 1.6 V in two seeds of five, and
 it cannot slew the whole correction range within the wake, because the chain
 clips at about 0.25 V and the fast loop sees no more than that. An instance
@@ -481,30 +482,36 @@ seeds the settled gain spreads from -16.6 to -36.0 dB, where it spread from
 en on is at most 0.195 dB and the offset error at most 0.031 mV at every
 corner.
 
-Between maximum and minimum gain the wake misses both wake limits. The rows
-wake_control_offset and wake_control_gain run the wake deck with five seeds
-at ss -40 C 1.6 V at vctrl = 1.3, 1.35, 1.4 and 1.425 V, and their typical
-rows at tt at 1.25, 1.3, 1.35 and 1.375 V, from about 30 dB of gain to the
-correction cut. The tone is 5 mV at the source wherever the settled gain of
-the instance is below 0 dB, and 0.25 mV elsewhere. ``make wake-control`` runs
-the same deck over the same span at the other three corners and writes the
-table below (signoff sim runs of the target's commands on the circuit of
-commit 128ae54, chain extracted). At 1.425 V, past the nominal cut, one
-seed of five at ff -40 C 1.98 V and two at ff 85 C 1.98 V are not yet cut
-and miss the gain. The offset misses where the settled gain lies
-between about 0 and 30 dB. vlim rises only once the bias is up and vtri
-cannot pass it, so vtri reaches its final level only 0.9 to 1.3 us after en,
-and the fast loop nulls the offset at a gain that is not the final one. At
-the final gain the loop left after gear 1 is too slow to remove the rest,
-because the loop's speed falls with the chain's gain (the fast crossover is
-2.24 MHz at vctrl = 0 and 71 kHz at 1.25 V at tt, nominal devices).
+Between maximum and minimum gain the rows wake_control_offset and
+wake_control_gain run the wake deck with five seeds at ss -40 C 1.6 V at
+vctrl = 1.3, 1.35, 1.4 and 1.425 V, and their typical rows at tt at 1.25,
+1.3, 1.35 and 1.375 V, from about 30 dB of gain to the correction cut. The
+tone is 5 mV at the source wherever the settled gain of the instance is
+below 0 dB, and 0.25 mV elsewhere. ``make wake-control`` runs the same deck
+over the same span at the other three corners and writes the table below
+(run on the circuit of commit 9e612d4, chain extracted). At 1.425 V, past
+the nominal cut, one seed of five at ff -40 C 1.98 V and two at ff 85 C
+1.98 V are not yet cut and miss the gain.
+
+Two things slow the offset there. vlim rises only once the bias is up and
+vtri cannot pass it, so vtri reaches its final level only 0.9 to 1.3 us
+after en, and the fast loop nulls the offset at a gain that is not the
+final one. Without the boost pair of the offset loop, the loop's speed also
+falls with the chain's gain (the fast crossover is 2.24 MHz at vctrl = 0
+and 71 kHz at 1.25 V at tt), so the loop left after vtri has settled could
+not remove the rest. With the boost the offset error is within the limit
+at tt and, in all but one seed, at ss -40 C (results table), and the
+offset error of the other corners is within 9.7 mV at every control in the
+table below. At ss -40 C 1.35 V one seed of five misses, because vtri
+settles there last and the replica turns the boost on least at that corner,
+so wake_control_offset stands in ``signoff/pending``.
+
 The gain misses between the point where the loop loses its reach and the
-cut, where the settled state is the integrator at its limit, which lowers the
-gain below its minimum, and 2 us after en the integrator is still near its
-reset value. Three recorded attempts on the offset case did not close it,
-and none of them acts on the gain case (Design failures, "Wake at
-intermediate controls"). The four rows stand in
-``signoff/pending`` with their figures from the results table.
+cut. There the settled state is the integrator at its limit, which lowers
+the gain below its minimum, and 2 us after en the integrator is still near
+its reset value. The boost does not change that, and no change was tried on
+it (Design failures, "Wake at intermediate controls"). The rows that miss
+stand in ``signoff/pending`` with their figures from the results table.
 
 .. include:: tables/wake_control.rst
 
@@ -646,7 +653,25 @@ Offset loop (``vga_dcoc``)
    The tail node then sits 40 to 110 mV above its own level and returns
    over about 5 us, which moves the output offset by about 0.5 mV at most
    (second review of pair 0's well: operating points at 13 corners on
-   nominal devices and wakes of five seeds to 6.2 us, chain extracted). A low-Vgs nfet_01v8_lvt second stage with 10 pF Miller
+   nominal devices and wakes of five seeds to 6.2 us, chain extracted).
+   The fast loop's crossover falls with the chain's gain, so while gear 4 is
+   on a boost pair joins the first stage: an undegenerated pfet_01v8_lvt
+   pair in weak inversion on the integrator inputs, its n-well on vdd. Its
+   tail is twelve times the current of a replica of half a stage 1 triode,
+   an nfet_01v8 gated by vtri with its source on a diode at the level of the
+   stage 1 load gates, less about 4 uA, so it is off at maximum gain and
+   grows as the triodes turn on. A vbp_gm source caps it near minimum gain,
+   and two nfet sinks fed by a copy of the same tail take it back out of the
+   first-stage drains, so the first stage's common mode stays where the
+   load-gate kick expects it. With the boost, the fast loop's crossover is
+   0.25 to 1.1 MHz at ss -40 C 1.6 V from 1.25 to 1.35 V and 0.25 to 2 MHz
+   at tt from 1.2 to 1.275 V, against 0.035 to 1.0 and 0.025 to 0.4 MHz
+   without it. Its phase margin is at least 54.2 deg at every control at
+   the five corners, the figure at ss -40 C and vctrl = 0, and at least
+   55.1 deg between 1.1 and 1.4 V (scratch copy of the stb bench breaking
+   the loop at 0 V and at 1.1 to 1.4 V in 25 to 50 mV steps, nominal
+   devices, schematics, circuit of commit 9e612d4). In normal mode and at
+   maximum gain the pair carries no current. A low-Vgs nfet_01v8_lvt second stage with 10 pF Miller
    capacitors and nulling resistors drives a degenerated PMOS transconductor,
    biased from the constant-gm core, which returns the correction current
    into the stage 1 load gates. Switches between vdd and the sources of its

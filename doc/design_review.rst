@@ -710,11 +710,12 @@ Later findings
      - Cut 60 to 135 mV above vlim; four follower copies in stages 3 and 4.
      - offset_control (see the results table)
    * - H4
-     - Wake at intermediate controls: 26.45 mV of offset at 1.3 V at
-       ss -40 C and 19.96 dB of gain at 1.375 V at tt from the settled values.
+     - Wake at intermediate controls: 26.45 mV and 19.96 dB from the
+       settled values.
      - serious
-     - Not mended after three attempts; listed in signoff/pending.
-     - wake_control rows and make wake-control
+     - Fast-mode boost pair scaled by a triode replica; the gain near the
+       cut not mended.
+     - wake_control rows, make wake-control
 
 Review of pair 0's well
 -----------------------

@@ -1096,9 +1096,11 @@ ss -40 C 1.3 V, 13.19 mV at 1.35 V and 11.43 mV at tt 1.25 V (the seeds
 with the largest errors before: two at 1.3 V, one at 1.35 V and three at
 tt).
 
-Three changes were tried in scratch reruns of the same runs, on the netlists
-of that run, at ss -40 C 1.3 and 1.35 V and tt 1.25 V (offset) with tt 1.3 V
-added for the first (gain). None was kept.
+The changes below were tried in scratch reruns of the same runs, on the
+netlists of that run with the change patched in. Offset errors are the worst
+over the runs named; where a change adds devices, the mismatch draw of every
+later block moves with it, so seeds compare only within one change. The
+margins are from the scratch stb copy on nominal devices.
 
 .. list-table::
    :header-rows: 1
@@ -1106,8 +1108,8 @@ added for the first (gain). None was kept.
    * - Change
      - Figures
    * - none
-     - 26.45, 19.81 and 19.76 mV at ss -40 C 1.3 V, 1.35 V and tt 1.25 V;
-       10.24 dB at tt 1.3 V
+     - 26.45, 19.81 and 19.76 mV at ss -40 C 1.3 V, 1.35 V and tt 1.25 V
+       (five seeds each); 10.24 dB at tt 1.3 V
    * - an undegenerated PMOS pair beside the feedback transconductor, its
        tail a mirror of an nfet_01v8 replica of the stage 1 triode gated by
        vctrl, on a diode at the level of the stage 1 load gates, and limited
@@ -1125,3 +1127,50 @@ added for the first (gain). None was kept.
      - 14.41, 14.17 and 16.82 mV, with gain errors of up to 2.86 dB at
        ss -40 C 1.35 V (four of five seeds above 1 dB), against at most
        0.99 dB without the changes
+   * - a boost pair in the integrator's first stage while gear 4 is on, its
+       tail four times the same replica's current, into the first-stage
+       drains alone
+     - the tail raised the drains' common mode by up to 0.17 V, the
+       integrator outputs fell to 0.03 V, and the fast loop's gain stayed
+       below one from 1.325 V at tt and from 1.225 V at ff 85 C
+   * - the same with two nfet sinks taking the tail back out of the drains
+     - 3.61, 11.11 and 8.60 mV (the worst two or three seeds of each case);
+       44.8 deg at ss -40 C 1.225 V, where the replica turns on while the
+       chain still has 39 dB
+   * - the replica gated by vtri instead of vctrl
+     - 7.30, 12.52 and 9.03 mV on the same seeds; 52.5 deg at least
+   * - tail twelve times the replica's, less about 6 uA
+     - 16.80, 13.01 and 4.93 mV over five seeds each; tt 1.3 V 6.40 mV
+   * - the boost pair's n-well on its tail, as on the copy groups
+     - with the tail off in normal mode the sink held the source and well
+       at vss below the drains, and the normal loop read -92 deg and 28.6 dB
+       of integrator gain at ff 85 C; the well moved to vdd
+   * - nfet sinks of 2 um at L = 4 um, then of 8 um
+     - the fast-mode integrator gain at minimum gain was 57.0 dB at
+       ff 85 C with 2 um sinks and 63.8 dB with 8 um sinks
+   * - tail less about 3 uA
+     - every ss -40 C run within 9.6 mV, but 39.5 deg at ss -40 C 1.275 V
+   * - tail less about 4 uA (kept)
+     - 7.41 and 10.57 mV over five seeds at ss -40 C 1.3 and 1.35 V, 4.38
+       and 7.72 mV at tt 1.25 and 1.3 V; 53.7 deg at least at every control
+       at the five corners
+
+Fix: the kept boost pair, with its supply taken from the transconductor's
+switched tail supplies, so that it goes off with the correction once the
+correction is cut (design in Offset loop, block description). With it a scratch
+signoff run of the wake_control rows on the circuit of commit 9e612d4 read
+the offset within 7.82 mV at tt and within 11.86 mV at ss -40 C (one seed
+of twenty above 10 mV, at 1.35 V), and ``make wake-control`` read it within
+9.64 mV at the other three corners. In a scratch run before the supplies
+moved, while the boost stayed on at vdd until gear 4 dropped,
+wake_gain_min read 0.507 dB at ss -40 C, against 0.195 dB before the boost.
+With the switched supplies it read at most 0.053 dB in the same run as the
+rows.
+
+Not mended: the gain between the loss of reach and the cut. The boost leaves
+the settled state there (the integrator at its limit) as it was and moves
+the integrator only a little further within the wake, so wake_control_gain
+and wake_control_gain_tt still miss. A fix would keep the settled state from
+winding up, for example by tapering the correction's range as the chain's
+gain falls, which needs a tracking signal more exact than the replica above
+(its current at a given gain differs by two to three times between corners).

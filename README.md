@@ -89,12 +89,13 @@ the two-pole relation; a response with no peaking reads 65.5 deg, so that
 figure is a lower bound. The power bench runs the synthesised sequencer as
 kit cells at transistor level, so the power-down figures include its flops.
 The stretch row p1db misses at three corners and gates nothing. The own rows
-wake_offset_mixer and wake_offset_range, and the four wake_control rows,
-which hold the wake at intermediate controls at ss -40 C 1.6 V and tt, miss
-after three or more recorded attempts each and stand in `signoff/pending`
-with their best figures, which
-`make test` prints, together with the crossed-corner cases that are still
-open. The records too long for CI (long Monte Carlo, the model over
+wake_offset_mixer and wake_offset_range miss after three or more recorded
+attempts each. Three of the four wake_control rows, which hold the wake at
+intermediate controls at ss -40 C 1.6 V and tt, miss too: the offset in one
+seed at ss -40 C and the gain near the correction cut (datasheet, "Wake at
+minimum and intermediate gain"). All of them stand in `signoff/pending`
+with their best figures, which `make test` prints, together with the
+crossed-corner cases that are still open. The records too long for CI (long Monte Carlo, the model over
 temperature and its two-tone test, crossed corners, the minimum-gain,
 intermediate-control and delayed-tone wakes) are make targets, recorded in the datasheet.
 

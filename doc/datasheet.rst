@@ -235,7 +235,7 @@ corner of its worst error, with 20 seeds, and wake_offset_spread reads the
 signed errors of the same 20 runs as mean and 3 sigma, as the offset rows
 do. With the load-gate kick, the later gear drops and pair 0's well on its
 tail, the loop meets the specification's wake offset at maximum gain at
-every corner, and at intermediate controls in every run but one seed at
+every corner, and at intermediate controls in every run but two seeds at
 ss -40 C 1.35 V (Wake at minimum and intermediate gain). With 2
 mV at the source it misses 10 mV at ss -40 C 1.6 V in two seeds of five, and
 it cannot slew the whole correction range within the wake, because the chain
@@ -489,7 +489,7 @@ vctrl = 1.3, 1.35, 1.4 and 1.425 V, and their typical rows at tt at 1.25,
 tone is 5 mV at the source wherever the settled gain of the instance is
 below 0 dB, and 0.25 mV elsewhere. ``make wake-control`` runs the same deck
 over the same span at the other three corners and writes the table below
-(run on the circuit of commit 9e612d4, chain extracted). At 1.425 V, past
+(run on the circuit of commit 1c1112c, chain extracted). At 1.425 V, past
 the nominal cut, one seed of five at ff -40 C 1.98 V and two at ff 85 C
 1.98 V are not yet cut and miss the gain.
 
@@ -500,9 +500,9 @@ final one. Without the boost pair of the offset loop, the loop's speed also
 falls with the chain's gain (the fast crossover is 2.24 MHz at vctrl = 0
 and 71 kHz at 1.25 V at tt), so the loop left after vtri has settled could
 not remove the rest. With the boost the offset error is within the limit
-at tt and, in all but one seed, at ss -40 C (results table), and the
+at tt and, in all but two seeds, at ss -40 C (results table), and the
 offset error of the other corners is within 9.7 mV at every control in the
-table below. At ss -40 C 1.35 V one seed of five misses, because vtri
+table below. At ss -40 C 1.35 V two seeds of five miss, because vtri
 settles there last and the replica turns the boost on least at that corner,
 so wake_control_offset stands in ``signoff/pending``.
 
@@ -661,17 +661,23 @@ Offset loop (``vga_dcoc``)
    an nfet_01v8 gated by vtri with its source on a diode at the level of the
    stage 1 load gates, less about 4 uA, so it is off at maximum gain and
    grows as the triodes turn on. A vbp_gm source caps it near minimum gain,
-   and two nfet sinks fed by a copy of the same tail take it back out of the
-   first-stage drains, so the first stage's common mode stays where the
-   load-gate kick expects it. With the boost, the fast loop's crossover is
+   and two long nfet sinks fed by a copy of the same tail take it back out
+   of the first-stage drains, so the first stage's common mode stays where
+   the load-gate kick expects it. The pair's gates join the outputs through
+   switches only while gear 4 is on, as the copy groups' gates do. With the boost, the fast loop's crossover is
    0.25 to 1.1 MHz at ss -40 C 1.6 V from 1.25 to 1.35 V and 0.25 to 2 MHz
    at tt from 1.2 to 1.275 V, against 0.035 to 1.0 and 0.025 to 0.4 MHz
    without it. Its phase margin is at least 54.2 deg at every control at
    the five corners, the figure at ss -40 C and vctrl = 0, and at least
    55.1 deg between 1.1 and 1.4 V (scratch copy of the stb bench breaking
    the loop at 0 V and at 1.1 to 1.4 V in 25 to 50 mV steps, nominal
-   devices, schematics, circuit of commit 9e612d4). In normal mode and at
-   maximum gain the pair carries no current. A low-Vgs nfet_01v8_lvt second stage with 10 pF Miller
+   devices, schematics, circuit of commit 9e612d4, before the gate switches
+   and the longer sinks). In normal mode and at maximum gain the pair
+   carries no current. The replica draws about 40 uA at tt at every
+   control. At intermediate controls the step between the fast-mode and the
+   normal-mode offset grows, because the boost pair sets the fast-mode null
+   there: 5.00 mV (abs(mean) + 3 sigma of 20 seeds at ss -40 C 1.6 V and
+   1.3 V) against 3.51 mV without it (op_offset). A low-Vgs nfet_01v8_lvt second stage with 10 pF Miller
    capacitors and nulling resistors drives a degenerated PMOS transconductor,
    biased from the constant-gm core, which returns the correction current
    into the stage 1 load gates. Switches between vdd and the sources of its

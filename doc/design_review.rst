@@ -853,3 +853,64 @@ the five locked corners, and the switch's charge injection (about 1 mV on
 s0). Not run in that review: the 20-seed wake, the power bench as a
 transient, the bias start-up bench, noise, the other crossed corners and the
 mixer and range wake rows.
+
+Review of the boost pair
+------------------------
+
+The fast-mode boost pair of the integrator (commit 9e612d4) was reviewed by
+a reviewer who had no part in it, with scratch runs against the circuit
+before (op_offset at ss -40 C 1.3 V and tt 1.25 V with five seeds, power,
+a capacitance readout, a stb copy over the controls at tt and ss -40 C, and
+the wake at tt 1.25 V with two seeds). It did not run ac_gain, the locked
+stb bench, the wake at ss -40 C or the ff corners, or transients of the
+boost nodes. The fixes are in commit 1c1112c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - R1
+     - The step between fast-mode and normal-mode offset at intermediate
+       controls grew: -6.88 against -4.52 mV (3 sigma, five seeds,
+       ss -40 C 1.3 V).
+     - moderate
+     - Sinks 64/8 um. The step stays larger (5.00 against 3.51 mV over 20
+       seeds), because the boost pair sets the fast-mode null; recorded in
+       the datasheet.
+     - op_offset at ss -40 C 1.3 V, 20 seeds (scratch)
+   * - R2
+     - The boost pair's gates loaded outp and outn with 874 fF a side at all
+       times.
+     - moderate
+     - Gate switches onto the outputs while gear 4 is on, pull-ups to vdd
+       otherwise.
+     - bandwidth (172.0 MHz at ss 85 C in the scratch run)
+   * - R3
+     - The replica draws 40.9 uA at tt in normal mode; power_active 6.998
+       against 6.925 mW.
+     - minor
+     - None; under the 8 mW limit.
+     - power_active
+   * - R4
+     - The loop's speed rises 9 to 13 times at tt between 1.25 and 1.35 V,
+       still 4 to 180 times below its speed at maximum gain.
+     - minor
+     - The documents give the crossover figures instead of a constant speed.
+     - datasheet, offset loop
+   * - R5
+     - No bench holds the fast loop's margin at intermediate controls; 64.3
+       deg at tt 1.15 V, 55.2 deg at ss -40 C 1.3 V.
+     - minor
+     - None; the figures are in the datasheet from the stb copy.
+     - scratch stb copy
+   * - R6
+     - MXT's p-well junction had no estimate.
+     - minor
+     - 20 fF on xs.
+     - none
+

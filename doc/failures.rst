@@ -1167,6 +1167,16 @@ wake_gain_min read 0.507 dB at ss -40 C, against 0.195 dB before the boost.
 With the switched supplies it read at most 0.053 dB in the same run as the
 rows.
 
+The review of the boost pair (Design review, "Review of the boost pair")
+found its gates on the outputs at all times, about 0.87 pF a side at tt,
+and the fast-mode offset step larger at intermediate controls. The gates
+now join the outputs through switches while gear 4 is on, and the common-mode
+sinks are 64/8 um (8/4 um before), so their mismatch adds little. The step
+at ss -40 C 1.3 V is 5.00 mV over 20 seeds against 3.51 mV without the
+boost (op_offset), and the scratch signoff run of the rows on the circuit
+of commit 1c1112c read 7.39 mV at tt and 11.67 mV at ss -40 C 1.35 V (two
+of twenty runs above 10 mV).
+
 Not mended: the gain between the loss of reach and the cut. The boost leaves
 the settled state there (the integrator at its limit) as it was and moves
 the integrator only a little further within the wake, so wake_control_gain

@@ -91,7 +91,7 @@ kit cells at transistor level, so the power-down figures include its flops.
 The stretch row p1db misses at three corners and gates nothing. The own rows
 wake_offset_mixer and wake_offset_range miss after three or more recorded
 attempts each. Three of the four wake_control rows, which hold the wake at
-intermediate controls at ss -40 C 1.6 V and tt, miss too: the offset in one
+intermediate controls at ss -40 C 1.6 V and tt, miss too: the offset in two
 seed at ss -40 C and the gain near the correction cut (datasheet, "Wake at
 minimum and intermediate gain"). All of them stand in `signoff/pending`
 with their best figures, which `make test` prints, together with the

@@ -157,7 +157,7 @@ Performance
 -----------
 
 Every figure in this section comes from ``signoff run signoff/storvga.toml``
-at commit b119e5f, the run that ``make test`` makes. The chain is simulated
+at commit fbbf86f, the run that ``make test`` makes. The chain is simulated
 from its extracted netlist (capacitance only) in every bench that contains
 it, and bias, gain control, offset loop and output stage from their
 schematics with junction areas and estimated wire loads. The rows
@@ -180,7 +180,7 @@ four follower copies, and were not rerun since.
 .. include:: tables/results.rst
 
 Active power at tt, maximum gain, vdd pin and the 20 uA reference, is
-6.92 mW. The power-down current with the clock running is 0.0033 uA at tt
+7.00 mW. The power-down current with the clock running is 0.0033 uA at tt
 and 0.29 uA at ff 85 C (stretch), with the synthesised sequencer in kit cells
 at transistor level, so the figure includes its flops. The reference must
 be switched off outside the macro while en is low; the iref pin sinks it
@@ -246,7 +246,8 @@ with 2 mV at the source, and no row runs such a seed that way: at ss -40 C
 of the range (the largest need of 50 seeds in op_offset), reads 145.5 mV,
 and seed 38 of the circuit of commit 46ee32e, which needs a quarter,
 111.5 mV (scratch wake runs, chain extracted). Without the 2 mV, seed 12
-reads 7.76 mV at ss 85 C in wake_offset_seeds. Slew
+reads 9.19 mV at ss 85 C in wake_offset_seeds (signoff run at commit
+fbbf86f). Slew
 boosters brought the range within 17 to 33 mV but drove the fast loop into a
 limit cycle near the null, so none was kept (Design failures, "Whole
 correction range too slow to acquire"). Both rows stand open in
@@ -469,7 +470,7 @@ corner with five mismatch seeds and a 5 mV tone, and holds the gain 2 us
 after en within 1 dB of the settled gain of the same instance. The 0.25 mV
 tone of the maximum-gain rows would leave about 10 uV at the output there,
 below the drift of the output's own offset. The table gives these runs from
-the signoff run at commit b119e5f (chain extracted). ``make wake-min`` adds
+the signoff run at commit fbbf86f (chain extracted). ``make wake-min`` adds
 the same deck on nominal devices and was not rerun for this commit.
 
 .. include:: tables/wake_min.rst
@@ -477,10 +478,10 @@ the same deck on nominal devices and was not rerun for this commit.
 In normal mode at vctrl = vdd the offset loop has no correction range, so
 the integrator no longer moves stage 1, and the vtri buffer's output gate is
 held at vss while vlim rises, so vlim does not move after the wake. Over the
-seeds the settled gain spreads from -16.6 to -36.0 dB, where it spread from
+seeds the settled gain spreads from -15.5 to -34.0 dB, where it spread from
 -15.4 to -51.3 dB before the range was cut. The gain error from 2 us after
-en on is at most 0.195 dB and the offset error at most 0.031 mV at every
-corner.
+en on is at most 0.055 dB and the offset error at most 0.019 mV at every
+corner, because the boost pair goes off with the correction once it is cut.
 
 Between maximum and minimum gain the rows wake_control_offset and
 wake_control_gain run the wake deck with five seeds at ss -40 C 1.6 V at
@@ -490,7 +491,7 @@ tone is 5 mV at the source wherever the settled gain of the instance is
 below 0 dB, and 0.25 mV elsewhere. ``make wake-control`` runs the same deck
 over the same span at the other three corners and writes the table below
 (run on the circuit of commit 1c1112c, chain extracted). At 1.425 V, past
-the nominal cut, one seed of five at ff -40 C 1.98 V and two at ff 85 C
+the nominal cut, one seed of five at ff -40 C 1.98 V and one at ff 85 C
 1.98 V are not yet cut and miss the gain.
 
 Two things slow the offset there. vlim rises only once the bias is up and
@@ -501,7 +502,7 @@ falls with the chain's gain (the fast crossover is 2.24 MHz at vctrl = 0
 and 71 kHz at 1.25 V at tt), so the loop left after vtri has settled could
 not remove the rest. With the boost the offset error is within the limit
 at tt and, in all but two seeds, at ss -40 C (results table), and the
-offset error of the other corners is within 9.7 mV at every control in the
+offset error of the other corners is within 9.0 mV at every control in the
 table below. At ss -40 C 1.35 V two seeds of five miss, because vtri
 settles there last and the replica turns the boost on least at that corner,
 so wake_control_offset stands in ``signoff/pending``.
@@ -567,11 +568,11 @@ names. The row must then fail.
      - the A quarters of every input pair wired to the other side's fold node in the layout
      - LVS of the chain (``signoff/vga_chain.toml``)
 
-In the signoff run at commit b119e5f every fault was caught. With the
+In the signoff run at commit fbbf86f every fault was caught. With the
 replica triodes on vss, gmL (R || Rtri) of the worst stage reads 0.72 to 1.07
 against 1.3 to 1.9. With the Miller capacitors halved, the model's loop corner
-reads 64.0 to 114.5 kHz and misses the 100 kHz limit at ff -40 C and
-ff 85 C (109.9 and 114.5 kHz), while its gain still agrees with the
+reads 64.0 to 114.3 kHz and misses the 100 kHz limit at ff -40 C and
+ff 85 C (109.8 and 114.3 kHz), while its gain still agrees with the
 transistors within 0.021 dB, because the model is fitted to the faulty
 circuit. The margin is thin, and it rests on how the model's corner is read.
 In a scratch run of the model bench on the faulty circuit at those two
@@ -729,7 +730,7 @@ kit's device generators. Every stage has an ABBA common-centroid input pair
 with dummies, loads and triodes interleaved, and the two halves mirrored about
 one axis. Triodes and followers sit in isolated p-wells inside deep n-well,
 with substrate and well ties. ``signoff run signoff/vga_chain.toml`` at commit
-b119e5f passes DRC, LVS, extraction, the layout fault and the chain's own
+fbbf86f passes DRC, LVS, extraction, the layout fault and the chain's own
 gain row (41.1 to 42.9 dB extracted, at least 36 dB) and reports an area of
 34,541 um2.
 
@@ -741,7 +742,7 @@ plus the diffusion beside it, resistor body plus contact heads) at the
 chain's own ratio of drawn area to device footprint, with MIM capacitors
 counted once at their drawn size, and takes the sequencer from the Liberty
 area of its 52 kit cells. It reads the chain's area from the report of
-``signoff run signoff/vga_chain.toml`` at commit b119e5f. The estimate
+``signoff run signoff/vga_chain.toml`` at commit fbbf86f. The estimate
 leaves out the top-level wiring between the blocks.
 
 .. include:: tables/area.rst

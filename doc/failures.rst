@@ -1175,7 +1175,8 @@ sinks are 64/8 um (8/4 um before), so their mismatch adds little. The step
 at ss -40 C 1.3 V is 5.00 mV over 20 seeds against 3.51 mV without the
 boost (op_offset), and the scratch signoff run of the rows on the circuit
 of commit 1c1112c read 7.39 mV at tt and 11.67 mV at ss -40 C 1.35 V (two
-of twenty runs above 10 mV).
+of twenty runs above 10 mV), and ``make wake-control`` read the other three
+corners within 8.98 mV.
 
 Not mended: the gain between the loss of reach and the cut. The boost leaves
 the settled state there (the integrator at its limit) as it was and moves

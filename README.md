@@ -32,7 +32,7 @@ netlist. The design is described in `doc/datasheet.rst`, its review in
 
 ## Results
 
-Figures come from `signoff run signoff/storvga.toml` at commit b119e5f, the
+Figures come from `signoff run signoff/storvga.toml` at commit fbbf86f, the
 run that `make test` makes. Rows whose bench contains the gain chain use its
 extracted netlist, with bias, gain control, offset loop and output stage from
 their schematics; signoff's netlist column says "extracted" for those runs.
@@ -45,21 +45,21 @@ corner.
 |---|---|---|---|---|---|
 | gain_max | >= 36 dB | 41.22 dB | ss_m40C_1v60 | met | chain extracted |
 | gain_min | <= 6 dB | -16.15 dB | ss_m40C_1v60 | met | chain extracted |
-| gain_monotonic | >= -0.01 dB | -0.0001 dB | ss_m40C_1v60 | met | chain extracted |
-| bandwidth | >= 120 MHz | 172.3 MHz | ss_085C_1v60 | met | chain extracted |
-| highpass | <= 100 kHz | 55.72 kHz | ff_085C_1v98 | met | chain extracted |
+| gain_monotonic | >= -0.01 dB | 0 dB | tt_027C_1v80 | met | chain extracted |
+| bandwidth | >= 120 MHz | 172 MHz | ss_085C_1v60 | met | chain extracted |
+| highpass | <= 100 kHz | 55.7 kHz | ff_085C_1v98 | met | chain extracted |
 | noise | <= 15 nV/rtHz | 12.8 nV/rtHz | ss_085C_1v60 | met | chain extracted |
 | offset | -30 to 30 mV | 5.787 mV | ss_m40C_1v60, 3sigma of 50 samples | met | chain extracted |
-| wake_gain | <= 1 dB | 0.1067 dB | ff_m40C_1v98 sample 1 | met | chain extracted |
-| wake_offset | <= 10 mV | 3.516 mV | ss_m40C_1v60 sample 3 | met | chain extracted |
+| wake_gain | <= 1 dB | 0.106 dB | ff_m40C_1v98 sample 1 | met | chain extracted |
+| wake_offset | <= 10 mV | 4.053 mV | ss_m40C_1v60 sample 3 | met | chain extracted |
 | bias_startup | <= 500 ns | 406.9 ns | ff_085C_1v98 | met | schematic |
 | function_typical | >= 36 dB | 42.99 dB | tt_027C_1v80 | met | chain extracted |
-| function | >= 36 dB | 41.21 dB | ss_m40C_1v60 | met | chain extracted |
-| power_active | <= 8 mW | 6.925 mW | tt_027C_1v80 | met | chain extracted |
+| function | >= 36 dB | 41.2 dB | ss_m40C_1v60 | met | chain extracted |
+| power_active | <= 8 mW | 6.998 mW | tt_027C_1v80 | met | chain extracted |
 | pd_current | <= 1 uA | 0.0033 uA | tt_027C_1v80 | met | chain extracted |
 | stage_stability | >= 45 deg | 65.53 deg | tt_027C_1v80 | met | chain extracted |
-| loop_stability | >= 45 deg | 54.63 deg | ss_m40C_1v60 | met | chain extracted |
-| cmfb_stability | >= 45 deg | 46.95 deg | ss_m40C_1v60 | met | chain extracted |
+| loop_stability | >= 45 deg | 54.07 deg | ss_m40C_1v60 | met | chain extracted |
+| cmfb_stability | >= 45 deg | 46.86 deg | ss_m40C_1v60 | met | chain extracted |
 | model_gain | <= 1 dB | 0.0209 dB | ss_085C_1v60 | met | model, fitted to chain extracted |
 | logic_bench | <= 0 | 0 | tt_027C_1v80 | met | model with kit cells |
 | logic_reset | <= 0 | 0 | tt_027C_1v80 | met | RTL, Icarus |
@@ -67,18 +67,22 @@ corner.
 | logic_setup | >= 0 ns | 9.362 ns | tt_027C_1v80 | met | routed layout |
 | logic_hold | >= 0 ns | 0.0949 ns | tt_027C_1v80 | met | routed layout |
 | p1db | >= 0.4 Vppd | 0.2519 Vppd | ss_m40C_1v60 vdd=1.6 | missed, stretch | chain extracted |
-| pd_current_fast_hot | <= 5 uA | 0.294 uA | ff_085C_1v98 | met, stretch | chain extracted |
+| pd_current_fast_hot | <= 5 uA | 0.2942 uA | ff_085C_1v98 | met, stretch | chain extracted |
 | gain_window | 1.3 to 1.9 | 1.498 | ff_085C_1v98 | met | chain extracted |
-| ctrl_stability | >= 45 deg | 54.09 deg | ff_m40C_1v98 | met | chain extracted |
+| ctrl_stability | >= 45 deg | 53.8 deg | ff_m40C_1v98 | met | chain extracted |
 | offset_corners | -30 to 30 mV | 7.044 mV | ff_m40C_1v98, 3sigma of 50 samples | met | chain extracted |
-| offset_control | -30 to 30 mV | -23.49 mV | ss_m40C_1v60 vctrl_v=1.475, 3sigma of 50 samples | met | chain extracted |
-| mode_step | -5 to 5 mV | -3.831 mV | ff_085C_1v98, 3sigma of 50 samples | met | chain extracted |
-| wake_offset_seeds | <= 10 mV | 7.758 mV | ss_085C_1v60 sample 12 | met | chain extracted |
-| wake_offset_spread | -10 to 10 mV | -7.553 mV | ss_085C_1v60, 3sigma of 20 samples | met | chain extracted |
-| wake_offset_mixer | <= 10 mV | 15.41 mV | ss_m40C_1v60 ftone=2.0173meg srcos=2m sample 2 | missed | chain extracted |
-| wake_offset_range | <= 10 mV | 310 mV | ff_085C_1v98 ftone=2.0173meg srcos=28m | missed | chain extracted |
-| wake_gain_min | <= 1 dB | 0.1954 dB | ss_m40C_1v60 control=1 tone=5m sample 4 | met | chain extracted |
-| model_highpass | <= 100 kHz | 55.27 kHz | ff_085C_1v98 | met | model, fitted to chain extracted |
+| offset_control | -30 to 30 mV | -23.29 mV | ss_m40C_1v60 vctrl_v=1.475, 3sigma of 50 samples | met | chain extracted |
+| mode_step | -5 to 5 mV | -3.83 mV | ff_085C_1v98, 3sigma of 50 samples | met | chain extracted |
+| wake_offset_seeds | <= 10 mV | 9.19 mV | ss_085C_1v60 sample 12 | met | chain extracted |
+| wake_offset_spread | -10 to 10 mV | -8.371 mV | ss_085C_1v60, 3sigma of 20 samples | met | chain extracted |
+| wake_offset_mixer | <= 10 mV | 13.92 mV | ss_m40C_1v60 ftone=2.0173meg srcos=2m sample 3 | missed | chain extracted |
+| wake_offset_range | <= 10 mV | 308.9 mV | ff_085C_1v98 ftone=2.0173meg srcos=-28m | missed | chain extracted |
+| wake_gain_min | <= 1 dB | 0.0546 dB | ss_085C_1v60 control=1 tone=5m sample 3 | met | chain extracted |
+| wake_control_offset | <= 10 mV | 11.67 mV | ss_m40C_1v60 tone_low=5m vctrl_v=1.35 sample 1 | missed | chain extracted |
+| wake_control_gain | <= 1 dB | 18.01 dB | ss_m40C_1v60 tone_low=5m vctrl_v=1.4 sample 3 | missed | chain extracted |
+| wake_control_offset_tt | <= 10 mV | 7.387 mV | tt_027C_1v80 tone_low=5m vctrl_v=1.3 sample 4 | met | chain extracted |
+| wake_control_gain_tt | <= 1 dB | 20.66 dB | tt_027C_1v80 tone_low=5m vctrl_v=1.375 sample 5 | missed | chain extracted |
+| model_highpass | <= 100 kHz | 55.25 kHz | ff_085C_1v98 | met | model, fitted to chain extracted |
 
 The model's figures are compared with transistors in the datasheet. The
 specification's offset row and offset_corners and mode_step read the
@@ -92,7 +96,7 @@ The stretch row p1db misses at three corners and gates nothing. The own rows
 wake_offset_mixer and wake_offset_range miss after three or more recorded
 attempts each. Three of the four wake_control rows, which hold the wake at
 intermediate controls at ss -40 C 1.6 V and tt, miss too: the offset in two
-seed at ss -40 C and the gain near the correction cut (datasheet, "Wake at
+seeds at ss -40 C and the gain near the correction cut (datasheet, "Wake at
 minimum and intermediate gain"). All of them stand in `signoff/pending`
 with their best figures, which `make test` prints, together with the
 crossed-corner cases that are still open. The records too long for CI (long Monte Carlo, the model over

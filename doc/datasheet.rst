@@ -682,29 +682,39 @@ Offset loop (``vga_dcoc``)
    capacitors and nulling resistors drives a degenerated PMOS transconductor,
    biased from the constant-gm core, which returns the correction current
    into the stage 1 load gates. Switches between vdd and the sources of its
-   tails cut the tail current once gear 1 has dropped and vctrl is 60 to
-   135 mV above vlim, steered by a pair that compares the two, its vctrl
-   device a quarter of its vlim device (the switch gates within 0.45 V of
-   vdd; scratch DC sweeps in 25 mV steps on nominal devices at the five
-   corners, commit 75a913f). vtri comes within 2 mV of vlim once vctrl is
-   35 to 40 mV above it at tt and the ss corners, so the cut comes only
-   where the chain is at its minimum gain. There the chain moves the output by under 2 mV over the
-   whole correction range, so the loop could only wind up and unbalance
-   stage 1, and the output offset is that of the chain and the output stage
-   uncorrected, which the follower copies of stages 3 and 4 keep within
-   the offset limit (offset_control in the results table). Between the
-   point where the loop loses its reach, near vlim, and the cut, the
-   integrator sits at its limit in a mismatched instance, and the full
-   correction current lowers the gain below its minimum, by up to 17.3 dB
-   against the same instance's gain at vdd (scratch AC runs at 10 MHz at
-   ss -40 C 1.6 V on the circuit of commit 75a913f, samples 1 to 10, vctrl
-   in 25 mV steps, chain extracted); at the cut the gain steps back up to
-   its minimum. A wake leaves the integrator near its reset value there, so
-   the gain 2 us after en is not the settled one (wake_control_gain).
-   Below that point the offset 2 us after en misses where vtri settles late
-   in the fast window (Wake at minimum and intermediate gain). The second
-   stage's common mode is
-   sensed at the midpoint of the transconductor's degeneration. While mute is high the
+   tails cut the tail current, steered by a pair on a small tail. Its vlim
+   device compares against two devices. One on vctrl, a quarter of its
+   W/L and enabled once gear 1 has dropped, takes the tail over once vctrl
+   is some 110 to 140 mV above vlim and steers it hard from there to vdd.
+   One on vtri, of equal size and enabled once gear 4 has dropped, opens
+   the switches once vtri is within some 10 to 45 mV of vlim at ss -40 C,
+   depending on the seed, through a band where the tail is partly on,
+   because the pull-up carries 0.6 to 0.7 of the steering tail (scratch
+   operating points and DC sweeps of vctrl, one to 50 seeds at ss -40 C
+   and ff 85 C, second review of the cut). Between vlim and the takeover
+   of the vctrl device at ff 85 C the switches pass 0.4 to 2 uA of about
+   70 uA. Near vlim the chain moves the output too little for the
+   correction to null a mismatched instance, so without the cut the
+   integrator would wind to its limit over milliseconds, and its whole
+   correction current would lower the gain by up to 18 dB below that of the
+   same instance with the correction cut, while a wake leaves the
+   integrator near its reset value. With the correction cut the output
+   offset is that of the chain and the output stage uncorrected, which the
+   follower copies of stages 3 and 4 keep within the offset limit
+   (offset_control in the results table). The vtri path must not cut much
+   earlier, because the uncorrected offset at ss -40 C is 33.4 mV at
+   1.375 V and 45.6 mV at 1.3625 V (abs(mean) + 3 sigma of 50 seeds; this
+   and the 18 dB above from scratch operating points on the circuit of
+   commit 841172e, chain extracted, Design failures, "Gain between the loss
+   of reach and the cut"). The hot and fast corners lose the loop's reach further from vlim (about
+   45 mV at tt and 50 mV or more at ss 85 C and ff 85 C), so instances
+   there can still wind up short of the cut (Wake at minimum and
+   intermediate gain). The vtri path is enabled only after gear 4, because
+   vtri rides on vlim while vlim rises at wake and would otherwise cut the
+   fast loop at intermediate controls. Below the cut the offset 2 us after
+   en misses where vtri settles late in the fast window (Wake at minimum
+   and intermediate gain). The second stage's common mode is sensed at the
+   midpoint of the transconductor's degeneration. While mute is high the
    integrator outputs and first-stage drains are shorted. A MIM capacitor of
    0.2 to 0.32 pF from each gear net to the load gates moves them by that
    gear's share of the common-mode step when the gear falls, because the load

@@ -716,6 +716,13 @@ Later findings
      - Fast-mode boost pair scaled by a triode replica; the gain near the
        cut not mended.
      - wake_control rows, make wake-control
+   * - H5
+     - Wake gain between the loss of reach and the cut: 18.01 dB at
+       ss -40 C 1.4 V, 20.66 dB at tt 1.375 V.
+     - serious
+     - A steering device on vtri cuts the correction near vlim after gear 4;
+       misses nearer vlim remain at tt and hot corners.
+     - wake_control rows, make wake-control
 
 Review of pair 0's well
 -----------------------
@@ -914,3 +921,128 @@ boost nodes. The fixes are in commit 1c1112c.
      - 20 fF on xs.
      - none
 
+
+Review of the cut near the limit
+--------------------------------
+
+The cut of the correction near vlim was reviewed twice by reviewers who had
+no part in it. The first review read a version in which the vctrl device of
+the steering pair had moved onto vtri (equal to the vlim device, both 8/2 um)
+and the steering switch was gated by gear 4, with the vctrl pin of vga_dcoc
+removed. It ran pytest, the fault patches and operating points of five seeds
+at ss -40 C 1.6 V and ff 85 C 1.98 V on schematics, read the wake runs of
+that version at minimum gain from the developers' folders, and ran no wake,
+offset_control or stb of its own. Its findings led to the kept version, in
+which the vctrl device and its gear 1 switch are back as they were and a
+second device on vtri with its own gear 4 switch is added (S1 to S6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - S1
+     - At vctrl = vdd vtri is clipped 0.55 to 0.76 mV below vlim, so the equal
+       pair sits at balance, vcs stays 0.22 to 0.31 V below vdd and the
+       correction tail keeps 0.93 to 2.25 uA of about 70 uA at ff 85 C.
+     - serious
+     - The vctrl device is back, so far above vlim the pair is steered hard
+       as before.
+     - wake_gain_min (see the results table)
+   * - S2
+     - The cut spreads further than 10 to 25 mV: one seed cut at
+       vlim - vtri = 30.2 mV at ss -40 C and 24.4 mV at ff 85 C.
+     - serious
+     - None; offset_control holds with the spread.
+     - offset_control (see the results table)
+   * - S3
+     - wake_gain_min rose to 0.678 dB at tt (0.055 dB before), the cut
+       coming only after gear 4 and slowly.
+     - serious
+     - The vctrl path cuts after gear 1 again.
+     - wake_gain_min (see the results table)
+   * - S4
+     - Documents, row texts and the pending list described the old cut.
+     - minor
+     - Rewritten.
+     - none
+   * - S5
+     - The netlists in the build folder were older than the schematic.
+     - minor
+     - Figures taken only after ``make all``.
+     - none
+   * - S6
+     - The vtri device adds about 0.1 pF on vtri; the buffer margin was not
+       rerun.
+     - minor
+     - None.
+     - ctrl_stability (see the results table)
+
+The second review read the kept version. It ran closed-loop DC sweeps of
+vctrl from 80 mV below vlim to vdd on schematics (four seeds at ss -40 C
+1.6 V, one at ff 85 C 1.98 V), read the developers' wake runs of the same
+netlist, and ran no wake, offset_control or stb of its own (T1 to T8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - T1
+     - At ff 85 C the tail is not fully cut between vlim and vlim + 135 mV:
+       1.95 uA at vlim, 0.38 uA at +130 mV, of 69.8 uA, with the integrator
+       at its limit; at vlim - 19 mV the loop has already lost its reach
+       with the tail on.
+     - serious
+     - Not mended; an inverter on vcs would not hold its ON level at every
+       corner (vcs sits at 0.5 to 0.8 V when on). Recorded in the datasheet.
+     - make wake-control
+   * - T2
+     - The cut comes at vlim - vtri of 28 to 44 mV at ss -40 C after a band
+       where the tail sags to 50 to 60 % and the integrator winds up.
+     - serious
+     - Not mended; notes and datasheet give the measured band.
+     - wake_control rows, offset_control (see the results table)
+   * - T3
+     - The wake still misses at ss -40 C: 1.29 dB at 1.35 V, 1.83 dB at
+       1.4 V, 11.81 mV at 1.35 V.
+     - serious
+     - Not mended; listed in ``signoff/pending``.
+     - wake_control rows (see the results table)
+   * - T4
+     - offset_control may miss between its 25 mV steps where seeds cut at
+       different controls.
+     - serious until run
+     - op_offset at ss -40 C with 50 seeds in 5 mV steps from 1.34 to
+       1.39 V (scratch).
+     - scratch op_offset, in the failure note
+   * - T5
+     - Notes gave 10 to 25 mV, about 0.6 of the tail, MNB's takeover at 60
+       to 135 mV and no leak of MCPP.
+     - minor
+     - Notes rewritten with the measured figures.
+     - none
+   * - T6
+     - The two paths at power-down and start-up not simulated.
+     - minor
+     - None; MVD holds vcs at vss in power-down and neither path feeds back
+       on vtri or vlim.
+     - none
+   * - T7
+     - MNV loads vtri with about 0.1 to 0.15 pF.
+     - minor
+     - None.
+     - ctrl_stability (see the results table)
+   * - T8
+     - The figures are from one to four seeds on schematics.
+     - minor
+     - Row figures quoted from the signoff run.
+     - results table

@@ -1178,10 +1178,114 @@ of commit 1c1112c read 7.39 mV at tt and 11.67 mV at ss -40 C 1.35 V (two
 of twenty runs above 10 mV), and ``make wake-control`` read the other three
 corners within 8.98 mV.
 
-Not mended: the gain between the loss of reach and the cut. The boost leaves
-the settled state there (the integrator at its limit) as it was and moves
-the integrator only a little further within the wake, so wake_control_gain
-and wake_control_gain_tt still miss. A fix would keep the settled state from
-winding up, for example by tapering the correction's range as the chain's
-gain falls, which needs a tracking signal more exact than the replica above
-(its current at a given gain differs by two to three times between corners).
+The boost left the gain between the loss of reach and the cut as it was,
+because it leaves the settled state there (the integrator at its limit) as
+it was and moves the integrator only a little further within the wake. That
+part is in the next section.
+
+Gain between the loss of reach and the cut
+------------------------------------------
+
+With the correction cut once vctrl was 60 to 135 mV above vlim, the wake
+gain of a mismatched instance missed by up to 18.01 dB at ss -40 C 1.4 V and
+20.66 dB at tt 1.375 V (wake_control_gain and wake_control_gain_tt in the
+signoff run at commit fbbf86f), and ``make wake-control`` read up to
+20.11 dB at ff -40 C. Near vlim the chain moves the output too little for
+the correction to null a mismatched instance. The integrator then winds to
+its limit over milliseconds, and its full correction current unbalances
+stage 1. Scratch operating points with 10 MHz AC on the circuit of commit
+841172e (chain extracted, other blocks from their schematics, loop closed
+in normal mode) read the gain of such instances up to 18.4 dB below that of
+the same instance with the correction cut at ss -40 C 1.4 V (40 of 50 seeds
+without reach) and up to 27.9 dB at tt 1.35 V. A wake leaves the integrator
+near its reset value, so its gain is close to the gain with the correction
+cut.
+
+The same operating points were rerun with the transconductor's tails scaled
+and with the correction cut (the tail switches held open). A taper of the
+range does not help. At 0.3 and 0.15 of the range the instances without
+reach still read up to 4.45 and 2.91 dB from the cut gain at ss -40 C
+1.375 V, while the offset there rose from 9.1 to 21.3 and 26.0 mV
+(abs(mean) + 3 sigma of 50 seeds). Only a cut gives the settled state the
+gain that the wake leaves. The cut, however, must come late enough for the
+offset row, because with the correction cut the offset at ss -40 C read
+64.5, 45.6, 33.4, 26.3 and 23.6 mV at 1.35, 1.3625, 1.375, 1.3875 and
+1.4 V. A cut placed on vctrl cannot do both, because vtri sits 14 to 37 mV
+below vctrl at 1.35 V depending on the seed (the vtri buffer's offset).
+Applied to the same runs seed by seed, a cut once vctrl passes vlim less
+5 mV reads 34.0 mV at 1.3625 V, and any later one leaves instances without
+reach uncut. A cut on vlim - vtri below 25 mV keeps the offset within
+29.6 mV and leaves no such instance uncut at ss -40 C. The other corners
+need more, because the loop loses its reach there further from vlim: about
+45 mV at tt, 40 mV at ff -40 C, 50 mV at ss 85 C and more than 50 mV at
+ff 85 C (20 seeds at the last three). The triode's overdrive at vlim grows
+in about the same order, from some 16 mV at ss -40 C to 160 mV at ff 85 C
+(operating point of the boost pair's triode replica, two seeds).
+
+The cut was therefore steered by vlim against vtri. In the first versions
+the pair's vctrl device was moved onto vtri. Scratch operating points of 50
+seeds at ss -40 C 1.35 to 1.4 V, with the pair changed in the netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair (vlim device, vtri device)
+     - Figures
+   * - 4/1 um, 8/1 um
+     - cut up to vlim - vtri = 55 mV, offset 57.7 mV at 1.35 V
+   * - 4/1 um, 5/1 um
+     - cut anywhere from 21 to 42 mV, offset 35.4 mV at 1.3625 V and 31.2 mV
+       at 1.375 V
+   * - 8/2 um, 12/2 um
+     - cut from 27 to 47 mV, offset 39.0 mV at 1.35 V
+   * - 8/2 um, 7/2 um
+     - offset within 24.5 mV, 8 of 50 instances without reach uncut at
+       1.375 V (up to 11.6 dB)
+   * - 8/2 um, 8.5/2 um
+     - offset 28.2 mV at 1.375 V (45 seeds), 2 instances uncut
+   * - 8/2 um, 8/2 um
+     - offset_control 26.96 mV at worst from 1.35 to 1.425 V (signoff sim of
+       op_offset)
+
+The equal pair flips well away from balance, because the pull-up carries
+about 0.6 of the steering tail (3.29 of 5.43 uA in one seed at ss -40 C).
+With the comparator still enabled once gear 1 dropped, as before, the wake
+read 12.91 mV at ss -40 C 1.35 V (sample 1) and 12.59 mV at 1.3 V
+(sample 5), against 11.67 and 9.43 mV on the earlier circuit, because vtri
+rides on vlim while vlim rises and the pair then cut the correction for a
+while in gears 2 to 4. That is more than a tenth worse than the listed
+wake_control_offset, so the comparator now acts only once gear 4 has
+dropped: 10.95 and 5.77 mV on the same seeds (scratch wake reruns of the
+runs named below with the gate switched in the netlist).
+
+With the equal pair and the gear 4 gate, a scratch signoff sim of the
+wake_control rows read the gain within 0.99 dB at ss -40 C
+except sample 4 and 5 at 1.4 V (1.79 and 2.27 dB), and the offset within
+10.95 mV there (one run of twenty above 10 mV). At tt the gain missed at
+1.3 V in four seeds of five (up to 16.94 dB) and in one at 1.35 V
+(1.02 dB), with the offset within 7.36 mV. In a rerun of sample 5 at
+ss -40 C 1.4 V with nodes saved, the cut was complete and the correction
+current settled by 2 us after en, while vtri was still 2.8 mV below its
+settled level, so the rest of that miss most likely is vtri's own settling
+near the limit, where the gain is steepest. At tt
+1.3 V the cut comes too close to vlim for the instances that lose their
+reach there. A threshold that follows the triode's overdrive at vlim would
+need a second triode replica on vlim, which was not built.
+
+The review of that version (Design review, "Review of the cut near the
+limit") found the pair at balance at vctrl = vdd, where vtri is clipped
+under 1 mV below vlim. The switch gates then stayed 0.22 to 0.31 V below
+vdd and the correction tail kept 0.93 to 2.25 uA of about 70 uA at
+ff 85 C 1.98 V, and wake_gain_min at tt rose to 0.678 dB (0.055 dB in the
+signoff run at commit fbbf86f), because at vdd the cut now came only after
+gear 4 and slowly.
+
+Fix: the vctrl device and its gear 1 switch are back as they were, so that
+far above vlim the pair is steered hard and early as before, and a second
+device on vtri (8/2 um, equal to the vlim device, 8/2 um instead of 4/1 um)
+with its own gear 4 switch adds the cut near vlim (design in Offset loop,
+block description). The two added devices move the mismatch draw of
+vga_ctrl, so seeds compare only within this circuit. Scratch signoff sim
+runs on it read wake_gain_min within 0.344 dB at ss -40 C and 0.042 dB at
+tt, and the wake at ss -40 C 1.35 V within 11.81 mV and 1.29 dB (five
+seeds each). The figures of the rows are in the results table.

@@ -490,9 +490,7 @@ vctrl = 1.3, 1.35, 1.4 and 1.425 V, and their typical rows at tt at 1.25,
 tone is 5 mV at the source wherever the settled gain of the instance is
 below 0 dB, and 0.25 mV elsewhere. ``make wake-control`` runs the same deck
 over the same span at the other three corners and writes the table below
-(run on the circuit of commit 1c1112c, chain extracted). At 1.425 V, past
-the nominal cut, one seed of five at ff -40 C 1.98 V and one at ff 85 C
-1.98 V are not yet cut and miss the gain.
+(run on the circuit of commit 18c94f0, chain extracted).
 
 Two things slow the offset there. vlim rises only once the bias is up and
 vtri cannot pass it, so vtri reaches its final level only 0.9 to 1.3 us
@@ -507,12 +505,26 @@ table below. At ss -40 C 1.35 V two seeds of five miss, because vtri
 settles there last and the replica turns the boost on least at that corner,
 so wake_control_offset stands in ``signoff/pending``.
 
-The gain misses between the point where the loop loses its reach and the
-cut. There the settled state is the integrator at its limit, which lowers
-the gain below its minimum, and 2 us after en the integrator is still near
-its reset value. The boost does not change that, and no change was tried on
-it (Design failures, "Wake at intermediate controls"). The rows that miss
-stand in ``signoff/pending`` with their figures from the results table.
+Between the point where the loop loses its reach and the cut the settled
+state is the integrator at its limit, which lowers the gain below its
+minimum, while 2 us after en the integrator is still near its reset value.
+The vtri path of the cut (Offset loop, block description) removes that
+state once vtri is near vlim. In scratch signoff sim runs of the wake deck
+on the circuit of commit 18c94f0 the gain error at ss -40 C 1.4 V fell from
+18.01 dB to 1.83 dB (five seeds, three above 1 dB), at tt 1.35 V it read
+1.46 dB (two of five above), and in the table below
+the worst gain error at ss 85 C fell from 16.31 to 7.09 dB, at ff -40 C
+1.375 V from 18.18 to 1.02 dB and at ff 85 C 1.3 V from 13.84 to 2.57 dB.
+The gain still misses where the loop loses its reach further from vlim
+than the cut comes, which is nearer vlim than the hot and fast corners
+need (tt 1.3 V with up to 16.29 dB, ff -40 C 1.325 V, ss 85 C 1.3 V,
+ff 85 C 1.25 V), and at ss -40 C
+1.4 V, where vtri is still some 3 mV from its settled level 2 us after en.
+At ff 85 C the switches also pass 0.4 to 2 uA of the tail between vlim and
+the vctrl device's takeover. wake_gain_min read at most 0.344 dB at the
+five corners in the same scratch runs. The rows that miss stand in
+``signoff/pending`` (Design failures, "Gain between the loss of reach and
+the cut").
 
 .. include:: tables/wake_control.rst
 
@@ -701,8 +713,9 @@ Offset loop (``vga_dcoc``)
    integrator near its reset value. With the correction cut the output
    offset is that of the chain and the output stage uncorrected, which the
    follower copies of stages 3 and 4 keep within the offset limit
-   (offset_control in the results table). The vtri path must not cut much
-   earlier, because the uncorrected offset at ss -40 C is 33.4 mV at
+   (offset_control in the results table, and 29.68 mV at 1.375 V on this
+   circuit in the op_offset runs of .ci/run at commit 18c94f0, chain
+   extracted). The vtri path must not cut any earlier, because the uncorrected offset at ss -40 C is 33.4 mV at
    1.375 V and 45.6 mV at 1.3625 V (abs(mean) + 3 sigma of 50 seeds; this
    and the 18 dB above from scratch operating points on the circuit of
    commit 841172e, chain extracted, Design failures, "Gain between the loss

@@ -1021,9 +1021,9 @@ netlist, and ran no wake, offset_control or stb of its own (T1 to T8).
      - offset_control may miss between its 25 mV steps where seeds cut at
        different controls.
      - serious until run
-     - op_offset at ss -40 C with 50 seeds in 5 mV steps from 1.34 to
-       1.39 V (scratch).
-     - scratch op_offset, in the failure note
+     - None; only 1.34 and 1.345 V were run between the steps (13.82 and
+       13.31 mV); the row reads 29.68 mV at 1.375 V.
+     - offset_control; finer grid not run
    * - T5
      - Notes gave 10 to 25 mV, about 0.6 of the tail, MNB's takeover at 60
        to 135 mV and no leak of MCPP.

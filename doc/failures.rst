@@ -1288,4 +1288,9 @@ block description). The two added devices move the mismatch draw of
 vga_ctrl, so seeds compare only within this circuit. Scratch signoff sim
 runs on it read wake_gain_min within 0.344 dB at ss -40 C and 0.042 dB at
 tt, and the wake at ss -40 C 1.35 V within 11.81 mV and 1.29 dB (five
-seeds each). The figures of the rows are in the results table.
+seeds each). offset_control read 29.68 mV at 1.375 V, its worst step,
+against 30 mV (op_offset runs of the signoff run in .ci/run on a clean
+clone of commit 18c94f0, chain extracted), so the cut near vlim leaves no
+margin there. Between the row's steps only 1.34 and 1.345 V were run
+(13.82 and 13.31 mV, 50 seeds); a finer grid from 1.35 to 1.39 V was not
+run.

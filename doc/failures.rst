@@ -1287,8 +1287,9 @@ with its own gear 4 switch adds the cut near vlim (design in Offset loop,
 block description). The two added devices move the mismatch draw of
 vga_ctrl, so seeds compare only within this circuit. Scratch signoff sim
 runs on it read wake_gain_min within 0.344 dB at ss -40 C and 0.042 dB at
-tt, and the wake at ss -40 C 1.35 V within 11.81 mV and 1.29 dB (five
-seeds each). offset_control read 29.68 mV at 1.375 V, its worst step,
+tt, the wake at ss -40 C 1.35 V within 11.81 mV and 1.29 dB and at 1.4 V
+within 0.60 mV and 1.83 dB, and at tt 1.3 V up to 16.29 dB and at 1.35 V
+up to 1.46 dB (five seeds each). offset_control read 29.68 mV at 1.375 V, its worst step,
 against 30 mV (op_offset runs of the signoff run in .ci/run on a clean
 clone of commit 18c94f0, chain extracted), so the cut near vlim leaves no
 margin there. Between the row's steps only 1.34 and 1.345 V were run

@@ -952,19 +952,20 @@ second device on vtri with its own gear 4 switch is added (S1 to S6).
      - serious
      - The vctrl device is back, so far above vlim the pair is steered hard
        as before.
-     - wake_gain_min (see the results table)
+     - wake_gain_min, scratch signoff sim on commit 18c94f0: 0.344 dB at
+       worst
    * - S2
      - The cut spreads further than 10 to 25 mV: one seed cut at
        vlim - vtri = 30.2 mV at ss -40 C and 24.4 mV at ff 85 C.
      - serious
      - None; offset_control holds with the spread.
-     - offset_control (see the results table)
+     - offset_control in the CI run on commit 18c94f0: 29.68 mV at 1.375 V
    * - S3
      - wake_gain_min rose to 0.678 dB at tt (0.055 dB before), the cut
        coming only after gear 4 and slowly.
      - serious
      - The vctrl path cuts after gear 1 again.
-     - wake_gain_min (see the results table)
+     - wake_gain_min, scratch signoff sim on commit 18c94f0: 0.042 dB at tt
    * - S4
      - Documents, row texts and the pending list described the old cut.
      - minor
@@ -980,7 +981,7 @@ second device on vtri with its own gear 4 switch is added (S1 to S6).
        rerun.
      - minor
      - None.
-     - ctrl_stability (see the results table)
+     - stb on that version at the five corners: ctrl_stability 54.45 deg
 
 The second review read the kept version. It ran closed-loop DC sweeps of
 vctrl from 80 mV below vlim to vdd on schematics (four seeds at ss -40 C
@@ -1010,13 +1011,14 @@ netlist, and ran no wake, offset_control or stb of its own (T1 to T8).
        where the tail sags to 50 to 60 % and the integrator winds up.
      - serious
      - Not mended; notes and datasheet give the measured band.
-     - wake_control rows, offset_control (see the results table)
+     - wake_control rows (scratch), offset_control in the CI run on commit
+       18c94f0
    * - T3
      - The wake still misses at ss -40 C: 1.29 dB at 1.35 V, 1.83 dB at
        1.4 V, 11.81 mV at 1.35 V.
      - serious
      - Not mended; listed in ``signoff/pending``.
-     - wake_control rows (see the results table)
+     - wake_control rows, scratch signoff sim on commit 18c94f0
    * - T4
      - offset_control may miss between its 25 mV steps where seeds cut at
        different controls.
@@ -1040,9 +1042,11 @@ netlist, and ran no wake, offset_control or stb of its own (T1 to T8).
      - MNV loads vtri with about 0.1 to 0.15 pF.
      - minor
      - None.
-     - ctrl_stability (see the results table)
+     - ctrl_stability; stb on the first version read 54.45 deg at worst,
+       not rerun on the kept one
    * - T8
      - The figures are from one to four seeds on schematics.
      - minor
-     - Row figures quoted from the signoff run.
-     - results table
+     - Row figures quoted from signoff sim runs of the row benches, chain
+       extracted.
+     - pending rows
